@@ -1,0 +1,119 @@
+vco_tb: ring oscillator frequency against VCTRL and BOOST, supply near 10 MHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vdd=1.8
+.csparam vdd={vdd}
+.include ../../cells/wr_vco.spice
+.include ../../cells/wr_clk_mux.spice
+.options num_threads=1
+
+VDD vdd 0 {vdd}
+VVCO vdd_vco 0 {vdd}
+VCTRL vctrl_source 0 0
+RCTRL vctrl_source vctrl 1k
+VBOOST boost_source 0 0
+RBOOST boost_source boost 1k
+
+* bias generator sink for the vco floor
+IFLOOR ib 0 1u
+
+XVCO vctrl boost ib clk_vco vdd_vco 0 wr_vco
+XMUX clk_vco 0 0 clk vdd 0 wr_clk_mux
+* register clocks and wire
+CREG clk 0 100f
+
+.control
+save v(clk_vco) i(VVCO)
+set failed = 0
+
+* sweep of vctrl
+* the window holds three periods at the slowest expected frequency of each point
+foreach vc 0 0.4 0.6 0.8 1.0 1.2
+  alter VCTRL dc = $vc
+  if $vc < 0.5
+    tran 20n 120u
+  else
+    if $vc < 0.7
+      tran 5n 30u
+    else
+      tran 1n 3u
+    end
+  end
+  let half = $&vdd/2
+  let edge_a = -1
+  let edge_b = -1
+  meas tran edge_a when v(clk_vco)=$&half rise=2
+  meas tran edge_b when v(clk_vco)=$&half rise=3
+  let mv = $vc*1000
+  set mv = "$&mv"
+  if edge_a < 0 or edge_b <= edge_a
+    echo "vco at vctrl $mv mV did not oscillate in the window"
+    set failed = 1
+  else
+    let freq = 1/(edge_b - edge_a)/1e6
+    echo "vco_freq_vctrl_{$mv}mv_mhz = $&freq"
+  end
+end
+
+* boost at vctrl 0
+alter VCTRL dc = 0
+alter VBOOST dc = $&vdd
+tran 1n 3u
+let half = $&vdd/2
+let edge_a = -1
+let edge_b = -1
+meas tran edge_a when v(clk_vco)=$&half rise=2
+meas tran edge_b when v(clk_vco)=$&half rise=3
+if edge_a < 0 or edge_b <= edge_a
+  echo "vco with boost did not oscillate"
+  set failed = 1
+else
+  let freq = 1/(edge_b - edge_a)/1e6
+  echo "vco_freq_boost_mhz = $&freq"
+end
+alter VBOOST dc = 0
+
+* bisection for 10 MHz, six steps between 0.4 and 1.4 V
+set low = 0.4
+set high = 1.4
+repeat 6
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter VCTRL dc = $middle
+  tran 1n 3u
+  let half = $&vdd/2
+  let edge_a = -1
+  let edge_b = -1
+  meas tran edge_a when v(clk_vco)=$&half rise=3
+  meas tran edge_b when v(clk_vco)=$&half rise=5
+  let freq = 0
+  if edge_a > 0 and edge_b > edge_a
+    let freq = 2/(edge_b - edge_a)
+  end
+  if freq < 10e6
+    set low = $middle
+  else
+    set high = $middle
+  end
+end
+if freq = 0
+  echo "vco did not reach 10 MHz"
+  set failed = 1
+else
+  let supply = -1
+  meas tran supply avg i(VVCO) from=edge_a to=edge_b
+  let supply_ua = -supply*1e6
+  let power_uw = supply_ua*$&vdd
+  let freq_mhz = freq/1e6
+  echo "vco_freq_near_10mhz_mhz = $&freq_mhz"
+  echo "vco_vctrl_near_10mhz_v = $middle"
+  echo "vco_supply_near_10mhz_ua = $&supply_ua"
+  echo "vco_power_near_10mhz_uw = $&power_uw"
+end
+
+if $failed = 1
+  echo "vco_tb failed"
+  quit 1
+end
+.endc
+.end

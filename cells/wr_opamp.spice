@@ -1,0 +1,23 @@
+.subckt wr_opamp INP INN OUT IBIAS VDD VSS
+
+* bias, 0.5 uA in
+XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPT tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+
+* input pair
+* lvt keeps the tail in saturation with 0.75 V at the inputs at the slow corner
+XMP1 mirror INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 first INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN4 first mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output stage, 2 uA
+* mn6 runs at the current density of mn3 to null the systematic offset
+XMN6 OUT first VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMP7 OUT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+
+* miller compensation
+XCC zero OUT sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+XRZ first zero VSS sky130_fd_pr__res_high_po w=0.69 l=130
+
+.ends wr_opamp

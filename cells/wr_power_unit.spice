@@ -1,0 +1,49 @@
+.subckt wr_power_unit T1 B1 T2 B2 GT1N GT1P GB1N GB1P GT2N GT2P GB2N GB2P VDD VSS
+
+* flying capacitor, 60 pF, met3 bottom plate on the B side
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+
+* wire load: 0.9 % of the capacitor on the met3 plate, 30 fF on each plate
+CWB BOT VSS 540f
+CWT TOP VSS 30f
+
+* phase switches
+* nmos 30 um: 40 ohm at a 0.36 V node, 100 ohm at 0.72 V
+* pmos 80 um: 180 ohm at a 1.08 V node, 45 ohm at VDD
+XNT1 TOP NT1 T1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPT1 TOP PT1 T1 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNT2 TOP NT2 T2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPT2 TOP PT2 T2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* final drivers, about 0.4 ns into each switch gate
+XDNT1n NT1 GT1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNT1p NT1 GT1N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPT1n PT1 GT1P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPT1p PT1 GT1P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XDNB1n NB1 GB1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNB1p NB1 GB1N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPB1n PB1 GB1P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPB1p PB1 GB1P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XDNT2n NT2 GT2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNT2p NT2 GT2N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPT2n PT2 GT2P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPT2p PT2 GT2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XDNB2n NB2 GB2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNB2p NB2 GB2N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPB2n PB2 GB2P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPB2p PB2 GB2P VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* wire load: 30 fF on each switch gate
+CWNT1 NT1 VSS 30f
+CWPT1 PT1 VSS 30f
+CWNB1 NB1 VSS 30f
+CWPB1 PB1 VSS 30f
+CWNT2 NT2 VSS 30f
+CWPT2 PT2 VSS 30f
+CWNB2 NB2 VSS 30f
+CWPB2 PB2 VSS 30f
+.ends

@@ -1,0 +1,57 @@
+.subckt wr_power_unit_hv T1 B1 T2 B2 GT1N GT1P GB1N GB1P GT2N GT2P GB2N GB2P VDD VSS VNEG VPOS
+
+* flying capacitor, 30 pF, met3 bottom plate on the B side
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+
+* wire load: 0.9 % of the capacitor on the met3 plate, 30 fF on each plate
+CWB BOT VSS 270f
+CWT TOP VSS 30f
+
+* top plate switches, g5v0d10v5
+* the top plate reaches NX (-VOUT or 2 VDD - VOUT), so the nmos sits in deep n-well on VNEG
+* and the pmos n-well is VPOS; low mode uses the nmos, high mode the pmos
+XNT1 TOP NT1 T1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XPT1 TOP PT1 T1 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNT2 TOP NT2 T2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XPT2 TOP PT2 T2 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* bottom plate switches, in range
+XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* final drivers of the top plate switches in the VNEG..VDD and VSS..VPOS domains
+XDNT1n NT1 GT1N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNT1p NT1 GT1N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDPT1n PT1 GT1P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPT1p PT1 GT1P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDNT2n NT2 GT2N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNT2p NT2 GT2N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDPT2n PT2 GT2P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPT2p PT2 GT2P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* final drivers of the bottom plate switches
+XDNB1n NB1 GB1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNB1p NB1 GB1N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPB1n PB1 GB1P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPB1p PB1 GB1P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDNB2n NB2 GB2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNB2p NB2 GB2N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDPB2n PB2 GB2P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPB2p PB2 GB2P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* deep n-well of the VNEG p-well, tied to VDD
+XDW1 VNEG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=40
+XDW2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=45
+
+* wire load: 30 fF on each switch gate
+CWNT1 NT1 VSS 30f
+CWPT1 PT1 VSS 30f
+CWNB1 NB1 VSS 30f
+CWPB1 PB1 VSS 30f
+CWNT2 NT2 VSS 30f
+CWPT2 PT2 VSS 30f
+CWNB2 NB2 VSS 30f
+CWPB2 PB2 VSS 30f
+.ends
