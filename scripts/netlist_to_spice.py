@@ -10,7 +10,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "wr_decoder"
 CELL_PREFIX = "sky130_fd_sc_hd__"
-CELL_INCLUDE = "build/rtl/sc_hd_cells.spice"
 
 PORTS = (
     "CLK RST_N TEST_EN RATIO0 RATIO1 RATIO2 RATIO3 RATIO4 RATIO5 "
@@ -198,7 +197,7 @@ class Nets:
             self.parent[first] = second
 
 
-def convert(verilog_path, spice_path, cells_path, kit_path, liberty_path):
+def convert(verilog_path, spice_path, kit_path, liberty_path):
     directions, instances, aliases = parse_verilog(verilog_path)
 
     logic_ports = PORTS[:-2]
@@ -219,11 +218,7 @@ def convert(verilog_path, spice_path, cells_path, kit_path, liberty_path):
     kit = read_kit_cells(kit_path, used)
     outputs = read_output_pins(liberty_path, used)
 
-    lines = [
-        f".include {CELL_INCLUDE}",
-        "",
-        f".subckt {TOP} " + " ".join(PORTS),
-    ]
+    lines = [f".subckt {TOP} " + " ".join(PORTS)]
     driven = set()
     transistors = 0
     for cell, name, pins in instances:
@@ -257,14 +252,15 @@ def convert(verilog_path, spice_path, cells_path, kit_path, liberty_path):
         raise NetlistError(f"outputs without a driver: {', '.join(undriven)}")
     lines += [".ends", ""]
 
-    spice_path.parent.mkdir(parents=True, exist_ok=True)
-    spice_path.write_text("\n".join(lines))
-
-    library = [f"* sky130_fd_sc_hd cells used by {TOP}, copied from the PDK at build time", ""]
+    # the cells follow in the same file, because the netlist is included
+    # as it is from other folders
+    lines += [f"* sky130_fd_sc_hd cells used by {TOP}", ""]
     for cell in used:
         body = kit[cell]["lines"]
-        library += [body[0]] + [add_junctions(line) for line in body[1:]] + [""]
-    cells_path.write_text("\n".join(library))
+        lines += [body[0]] + [add_junctions(line) for line in body[1:]] + [""]
+
+    spice_path.parent.mkdir(parents=True, exist_ok=True)
+    spice_path.write_text("\n".join(lines))
     return len(instances), transistors
 
 
@@ -274,7 +270,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--verilog", type=Path, default=ROOT / "build/rtl/wr_decoder.v")
     parser.add_argument("--spice", type=Path, default=ROOT / "build/rtl/wr_decoder.spice")
-    parser.add_argument("--cells", type=Path, default=ROOT / CELL_INCLUDE)
     parser.add_argument("--kit", type=Path, default=library / "spice/sky130_fd_sc_hd.spice")
     parser.add_argument("--liberty", type=Path,
                         default=library / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
@@ -284,8 +279,8 @@ def main():
         for path in (arguments.verilog, arguments.kit, arguments.liberty):
             if not path.is_file():
                 raise NetlistError(f"missing input file {path}")
-        cells, transistors = convert(arguments.verilog, arguments.spice, arguments.cells,
-                                     arguments.kit, arguments.liberty)
+        cells, transistors = convert(arguments.verilog, arguments.spice, arguments.kit,
+                                     arguments.liberty)
     except NetlistError as error:
         sys.exit(f"netlist_to_spice: {error}")
     print(f"netlist_to_spice: {cells} cells, {transistors} transistors -> {arguments.spice}")

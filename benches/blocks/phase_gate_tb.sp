@@ -28,9 +28,18 @@ RON on_source on 1k
 ROFF off 0 1k
 
 * every group enabled, into one unit with its plate rails
-XGATE ph1_gate ph2 on on on on on on on on on on
+XGATE ph1_gate ph2 on on on on on on on on on
 + gt1n gt1p gb1n gb1p gt2n gt2p gb2n gb2p vdd_gate 0 wr_phase_gate
 XUNIT vout 0 vdd nm gt1n gt1p gb1n gb1p gt2n gt2p gb2n gb2p vdd 0 wr_power_unit
+* gate output wire
+CW1 gt1n 0 30f
+CW2 gt1p 0 30f
+CW3 gb1n 0 30f
+CW4 gb1p 0 30f
+CW5 gt2n 0 30f
+CW6 gt2p 0 30f
+CW7 gb2n 0 30f
+CW8 gb2p 0 30f
 VOUT vout 0 1.0
 VNM nm 0 0.8
 
@@ -115,9 +124,68 @@ meas tran supply avg i(VGATE) from=210n to=310n
 meas tran charge integ i(VPROBE) from=205n to=215n
 
 * deselected groups and the enable hold their outputs off
-let s_n_min = 0
-let s_p_max = 2
-let e_n_min = 0
-let e_p_max = 2
-let s_n_min = vecmin(v(s_gt1n)[length(time)/2,length(time)-1]) - vecmax(v(s_gb2n)[length(time)/2,length(time)-1])*0
-let s_n_min = s_n_min < vecmin(v(s_gb2n)[length(time)/2,length(time)-1]) ? s_n_min : vecmin(v(s_gb2n)[length(time)/2,length(time)-1])
+let window = time ge 200n
+let s_n_min = vecmin(v(s_gt1n)*window + $&vdd*(1-window))
+let s_n_min2 = vecmin(v(s_gb2n)*window + $&vdd*(1-window))
+let s_p_max = vecmax(v(s_gt1p)*window)
+let s_p_max2 = vecmax(v(s_gb2p)*window)
+let e_n_min = vecmin(v(e_gt1n)*window + $&vdd*(1-window))
+let e_n_min2 = vecmin(v(e_gt2n)*window + $&vdd*(1-window))
+let e_p_max = vecmax(v(e_gt1p)*window)
+let e_p_max2 = vecmax(v(e_gt2p)*window)
+if s_n_min < high or s_n_min2 < high or e_n_min < high or e_n_min2 < high
+  echo "an off group pulled its nmos gate output low"
+  set failed = 1
+end
+if s_p_max > low or s_p_max2 > low or e_p_max > low or e_p_max2 > low
+  echo "an off group raised its pmos gate output"
+  set failed = 1
+end
+
+if ph1_up < 0 or ph1_down < 0 or gt1n_down < 0 or gt1n_up < 0 or gt1p_up < 0 or gt1p_down < 0
+  echo "a gate output did not switch"
+  set failed = 1
+end
+if n_fall_b < 0 or n_rise_b < 0 or p_rise_b < 0 or p_fall_b < 0
+  echo "a gate output edge did not complete"
+  set failed = 1
+end
+if nt1_off < 0 or pt1_off < 0 or nt2_on < 0 or pt2_on < 0 or nt2_off < 0 or pt2_off < 0 or nt1_on < 0 or pt1_on < 0
+  echo "a switch gate did not switch"
+  set failed = 1
+end
+if $failed = 1
+  echo "phase_gate_tb failed"
+  quit 1
+end
+
+let delay_n_on = (gt1n_down - ph1_up)*1e12
+let delay_n_off = (gt1n_up - ph1_down)*1e12
+let delay_p_on = (gt1p_up - ph1_up)*1e12
+let delay_p_off = (gt1p_down - ph1_down)*1e12
+let edge_n_fall = (n_fall_b - n_fall_a)*1e12
+let edge_n_rise = (n_rise_b - n_rise_a)*1e12
+let edge_p_rise = (p_rise_b - p_rise_a)*1e12
+let edge_p_fall = (p_fall_b - p_fall_a)*1e12
+let last_off_12 = (nt1_off + pt1_off + abs(nt1_off - pt1_off))/2
+let first_on_12 = (nt2_on + pt2_on - abs(nt2_on - pt2_on))/2
+let last_off_21 = (nt2_off + pt2_off + abs(nt2_off - pt2_off))/2
+let first_on_21 = (nt1_on + pt1_on - abs(nt1_on - pt1_on))/2
+let dead_12 = (first_on_12 - last_off_12)*1e9
+let dead_21 = (first_on_21 - last_off_21)*1e9
+let supply_ua = -supply*1e6
+let input_ff = charge/$&vdd*1e15
+echo "gate_delay_n_on_ps = $&delay_n_on"
+echo "gate_delay_n_off_ps = $&delay_n_off"
+echo "gate_delay_p_on_ps = $&delay_p_on"
+echo "gate_delay_p_off_ps = $&delay_p_off"
+echo "gate_n_fall_ps = $&edge_n_fall"
+echo "gate_n_rise_ps = $&edge_n_rise"
+echo "gate_p_rise_ps = $&edge_p_rise"
+echo "gate_p_fall_ps = $&edge_p_fall"
+echo "switch_dead_time_ph1_to_ph2_ns = $&dead_12"
+echo "switch_dead_time_ph2_to_ph1_ns = $&dead_21"
+echo "gate_supply_10mhz_ua = $&supply_ua"
+echo "gate_phase_input_ff = $&input_ff"
+.endc
+.end

@@ -27,6 +27,10 @@ module decoder_tb;
   always #50 clk = !clk;
 
 `ifdef GATE_LEVEL
+  `include "initial_state.svh"
+`endif
+
+`ifdef GATE_LEVEL
   wr_decoder dut (
     .CLK(clk), .RST_N(rst_n), .TEST_EN(test_en),
     .\RATIO[0] (ratio[0]), .\RATIO[1] (ratio[1]), .\RATIO[2] (ratio[2]),
@@ -55,7 +59,7 @@ module decoder_tb;
       passed++;
     end else begin
       failed++;
-      $display("FAIL at %0t ns, ratio %0d/%0d, test_en %b: %s", $time, ratio[5:3],
+      $display("FAIL at %0t, ratio %0d/%0d, test_en %b: %s", $time, ratio[5:3],
                ratio[2:0], test_en, what);
     end
   endtask
@@ -63,7 +67,7 @@ module decoder_tb;
   // rail on each stage input, NX on X2 being the S2X role
   function automatic int rail(input logic vdd_on, input logic vss_on, input logic nm_on,
                               input logic nx_on);
-    int count = vdd_on + vss_on + nm_on + nx_on;
+    int count = int'(vdd_on) + int'(vss_on) + int'(nm_on) + int'(nx_on);
     if (count > 1)
       return MANY;
     if (vdd_on)
@@ -92,7 +96,7 @@ module decoder_tb;
   endfunction
 
   // 4 r = 2 X2 + X1 + XL solved for r = numerator / denominator
-  task automatic solve(input int x2, input int x1, input int xl, input bit high_mode,
+  task automatic solve_ratio(input int x2, input int x1, input int xl, input bit high_mode,
                        output int numerator, output int denominator);
     numerator = 2 * rail_offset(x2, high_mode) + rail_offset(x1, high_mode)
               + rail_offset(xl, high_mode);
@@ -126,7 +130,7 @@ module decoder_tb;
     for (int x2 = 0; x2 < 3; x2++)
       for (int x1 = 0; x1 < 3; x1++)
         for (int xl = 0; xl < 3; xl++) begin
-          solve(x2, x1, xl, 1'b0, numerator, denominator);
+          solve_ratio(x2, x1, xl, 1'b0, numerator, denominator);
           if (numerator * q == p * denominator)
             return 1'b1;
         end
@@ -143,15 +147,15 @@ module decoder_tb;
     endcase
   endfunction
 
-  function automatic logic [4:0] roles();
-    return {en_s2, en_s1, en_nm, en_sx, en_nx};
-  endfunction
+  logic [4:0] roles;
+  logic [26:0] selects;
+  logic outputs_unknown;
 
-  function automatic logic [26:0] selects();
-    return {x2_vdd, x2_vss, x2_nm, x1_vdd, x1_vss, x1_nm, xl_vdd, xl_vss, xl_nm, xm_vdd,
-            xm_vss, byp, mode, wneg_nx, wpos_nx, hn_vout, hp_vout, hn_out1, hp_out1, hn_nm,
-            hp_nm, hn_x2, hp_x2, hn_x1, hp_x1, hn_xl, hp_xl};
-  endfunction
+  assign roles = {en_s2, en_s1, en_nm, en_sx, en_nx};
+  assign selects = {x2_vdd, x2_vss, x2_nm, x1_vdd, x1_vss, x1_nm, xl_vdd, xl_vss, xl_nm,
+                    xm_vdd, xm_vss, byp, mode, wneg_nx, wpos_nx, hn_vout, hp_vout, hn_out1,
+                    hp_out1, hn_nm, hp_nm, hn_x2, hp_x2, hn_x1, hp_x1, hn_xl, hp_xl};
+  assign outputs_unknown = ^{roles, selects, ratio_err, tap1, tap0} === 1'bx;
 
   int current_x2, current_x1, current_xl;
 
@@ -167,13 +171,13 @@ module decoder_tb;
     bit high_mode, nx_used, nm_used;
     logic [1:0] out1_halves;
 
-    if ($isunknown({roles(), selects(), ratio_err})) begin
+    if (outputs_unknown) begin
       check(1'b0, "unknown output");
       return;
     end
     if (!valid_code(p, q)) begin
       check(ratio_err, "RATIO_ERR low on an invalid code");
-      check(roles() == '0, "role enabled on an invalid code");
+      check(roles == '0, "role enabled on an invalid code");
       return;
     end
     check(!ratio_err, "RATIO_ERR high on a valid code");
@@ -186,7 +190,7 @@ module decoder_tb;
 
     high_mode = high_mode_of(p, q);
     check(mode == high_mode, "MODE");
-    solve(current_x2, current_x1, current_xl, high_mode, numerator, denominator);
+    solve_ratio(current_x2, current_x1, current_xl, high_mode, numerator, denominator);
     check(numerator * q == p * denominator,
           $sformatf("rails %s %s %s give %0d/%0d", rail_name(current_x2),
                     rail_name(current_x1), rail_name(current_xl), numerator, denominator));
@@ -229,31 +233,34 @@ module decoder_tb;
   int clash_count = 0;
   bit monitor_on = 1'b0;
 
-  function automatic bit handover(input logic [2:0] before, input logic [2:0] after);
-    return before != '0 && after != '0 && before != after;
+  function automatic bit handover(input logic [2:0] earlier, input logic [2:0] later);
+    return earlier != '0 && later != '0 && earlier != later;
   endfunction
 
   always @(negedge clk) begin
-    if (!$isunknown({roles(), selects()})) begin
-      if ($countones({x2_vdd, x2_vss, x2_nm, en_sx}) > 1 ||
-          $countones({x1_vdd, x1_vss, x1_nm}) > 1 || $countones({xl_vdd, xl_vss, xl_nm}) > 1 ||
-          (xm_vdd && xm_vss) || (wneg_nx && wpos_nx))
+    logic [26:0] now;
+    now = selects;
+    if (!outputs_unknown) begin
+      if (rail(x2_vdd, x2_vss, x2_nm, en_sx) == MANY || rail(x1_vdd, x1_vss, x1_nm, 1'b0) == MANY ||
+          rail(xl_vdd, xl_vss, xl_nm, 1'b0) == MANY || (xm_vdd && xm_vss) ||
+          (wneg_nx && wpos_nx))
         overlap_count++;
       if ((byp && en_s1) || (en_s2 && en_sx))
         clash_count++;
       if (monitor_on) begin
-        if (handover(last_selects[26:24], selects() >> 24) ||
-            handover(last_selects[23:21], 3'(selects() >> 21)) ||
-            handover(last_selects[20:18], 3'(selects() >> 18)))
+        if (handover(last_selects[26:24], now[26:24]) ||
+            handover(last_selects[23:21], now[23:21]) ||
+            handover(last_selects[20:18], now[20:18]) ||
+            handover(last_selects[17:16], now[17:16]))
           handover_count++;
-        if (selects() != last_selects && (roles() != '0 || last_roles != '0))
+        if (now != last_selects && (roles != '0 || last_roles != '0))
           change_count++;
-        if ((roles() & ~last_roles) != '0 && stable_clocks < 3)
+        if ((roles & ~last_roles) != '0 && stable_clocks < 3)
           early_role_count++;
-        stable_clocks = selects() == last_selects ? stable_clocks + 1 : 0;
+        stable_clocks = now == last_selects ? stable_clocks + 1 : 0;
       end
-      last_roles = roles();
-      last_selects = selects();
+      last_roles = roles;
+      last_selects = now;
       monitor_on = 1'b1;
     end
   end
@@ -312,13 +319,13 @@ module decoder_tb;
         repeat (DWELL - 16) @(negedge clk);
         if ({tap1, tap0} != 2'(tap))
           taps_in_order = 1'b0;
-        check(!ratio_err && !$isunknown({roles(), selects()}), "sweep sample invalid");
+        check(!ratio_err && !outputs_unknown, "sweep sample invalid");
         read_rails();
-        solve(current_x2, current_x1, current_xl, mode, numerator, denominator);
+        solve_ratio(current_x2, current_x1, current_xl, mode, numerator, denominator);
         if (tap == 0) begin
           if (position < 17 && numerator * last_denominator <= last_numerator * denominator)
             ascending = 1'b0;
-          if (position == 17 && !(numerator == 1 && denominator == 7))
+          if (position == 17 && 7 * numerator != denominator)
             ascending = 1'b0;
           last_numerator = numerator;
           last_denominator = denominator;
@@ -326,7 +333,7 @@ module decoder_tb;
         end else if (numerator * last_denominator != last_numerator * denominator) begin
           ascending = 1'b0;
         end
-        check(roles() != '0, "sweep not switching at the sample point");
+        check(roles != '0, "sweep not switching at the sample point");
         repeat (16) @(negedge clk);
       end
     end
@@ -336,12 +343,13 @@ module decoder_tb;
 
   initial begin
     string table_path;
+    $timeformat(-9, 0, " ns", 0);
     if (!$value$plusargs("table=%s", table_path))
       table_path = "tests/cases/decoder_expected.txt";
 
     // start from unknown state with the test pins idle
     repeat (12) @(negedge clk);
-    check(!$isunknown({roles(), selects(), ratio_err}), "outputs unknown after 12 clocks");
+    check(!outputs_unknown, "outputs unknown after 12 clocks");
     check_code(3, 5);
 
     // every code in normal mode
@@ -360,7 +368,7 @@ module decoder_tb;
 
     // code 0 is invalid in normal mode and sweeps in test mode
     apply(0, 0, SETTLE);
-    check(ratio_err && roles() == '0, "code 0 with TEST_EN low");
+    check(ratio_err && roles == '0, "code 0 with TEST_EN low");
     check_sweep();
 
     // a valid code in test mode is held while the taps step
@@ -369,7 +377,6 @@ module decoder_tb;
       check_code(6, 7);
       repeat (DWELL / 2) @(negedge clk);
     end
-    check({tap1, tap0} != 2'b00 || 1'b1, "taps");
     begin
       logic [1:0] first_tap;
       first_tap = {tap1, tap0};

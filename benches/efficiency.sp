@@ -1,0 +1,90 @@
+wensley-rail efficiency at 3/5 and 500 uA
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+.include cells/wr_power_unit.spice
+.include cells/wr_power_unit_hv.spice
+.include cells/wr_phase_gate.spice
+.include cells/wr_ls_neg.spice
+.include cells/wr_ls_pos.spice
+.include cells/wr_nov.spice
+.include cells/wr_clk_mux.spice
+.include cells/wr_vco.spice
+.include cells/wr_opamp.spice
+.include cells/wr_bias.spice
+.include cells/wr_droop_cmp.spice
+.include cells/wr_test_mux.spice
+.include cells/wr_test_div.spice
+.include build/rtl/wr_decoder.spice
+.include cells/wr_power_array.spice
+.include cells/wr_error_amp.spice
+.include cells/wr_test_buf.spice
+
+.param p = 3
+.param q = 5
+.param vout_start = 1.0
+.param settle = 6u
+.param window = 4u
+.csparam settle = {settle}
+.csparam window = {window}
+
+* supply through the package
+VSUPPLY supply 0 {vdd}
+RSUPPLY supply vdd 0.2
+LSUPPLY vdd vdd_pin 1n
+CDECOUPLE vdd_pin 0 10n
+
+* 500 uA at 1.0 V
+RLOAD vout vss 2k
+CLOAD vout vss 2n
+
+VGND vss 0 0
+
+* bench reference
+VREF ref_source 0 0.5
+RREF ref_source vref 10k
+CREF vref 0 1p
+
+* ratio pins through 10 kOhm
+VR5 rs5 0 {floor(p/4)*vdd}
+VR4 rs4 0 {(floor(p/2) - 2*floor(p/4))*vdd}
+VR3 rs3 0 {(p - 2*floor(p/2))*vdd}
+VR2 rs2 0 {floor(q/4)*vdd}
+VR1 rs1 0 {(floor(q/2) - 2*floor(q/4))*vdd}
+VR0 rs0 0 {(q - 2*floor(q/2))*vdd}
+RR5 rs5 ratio5 10k
+RR4 rs4 ratio4 10k
+RR3 rs3 ratio3 10k
+RR2 rs2 ratio2 10k
+RR1 rs1 ratio1 10k
+RR0 rs0 ratio0 10k
+
+* test pins held static
+RTEST test_en vss 10k
+RRESET rst_n vss 10k
+RCLKTEST clk_test vss 10k
+CTEST test_out vss 10p
+RTESTLOAD test_out vss 1meg
+
+XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
++ test_en rst_n clk_test test_out ratio_err wr_top
+
+* start near the operating point
+.ic v(vout)={vout_start} v(xdut.nm)={vdd - vout_start}
+
+.control
+set num_threads=1
+save vout vdd_pin vsupply#branch xdut.vctrl
+let stop_time = $&settle + $&window
+tran 2n $&stop_time
+meas tran mean_vout avg v(vout) from=$&settle to=$&stop_time
+meas tran mean_output_power avg v(vout)*v(vout)/2k from=$&settle to=$&stop_time
+meas tran mean_input_power avg -v(vdd_pin)*i(vsupply) from=$&settle to=$&stop_time
+let eff_pct = 100*mean_output_power/mean_input_power
+let vout_eff_mv = 1000*mean_vout
+echo "eff_pct = $&eff_pct"
+echo "vout_eff_mv = $&vout_eff_mv"
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,99 @@
+wensley-rail regulation, 50 uA then a step to 500 uA
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.temp 27
+.include cells/wr_power_unit.spice
+.include cells/wr_power_unit_hv.spice
+.include cells/wr_phase_gate.spice
+.include cells/wr_ls_neg.spice
+.include cells/wr_ls_pos.spice
+.include cells/wr_nov.spice
+.include cells/wr_clk_mux.spice
+.include cells/wr_vco.spice
+.include cells/wr_opamp.spice
+.include cells/wr_bias.spice
+.include cells/wr_droop_cmp.spice
+.include cells/wr_test_mux.spice
+.include cells/wr_test_div.spice
+.include build/rtl/wr_decoder.spice
+.include cells/wr_power_array.spice
+.include cells/wr_error_amp.spice
+.include cells/wr_test_buf.spice
+
+* ratio by supply, 2/3 below 1.78 V
+.param p = {vdd < 1.78 ? 2 : 3}
+.param q = {vdd < 1.78 ? 3 : 5}
+.param vout_start = 1.0
+.param step_time = 8u
+.param stop_time = 16u
+.csparam step_time = {step_time}
+.csparam stop_time = {stop_time}
+
+* supply through the package
+VSUPPLY supply 0 {vdd}
+RSUPPLY supply vdd 0.2
+LSUPPLY vdd vdd_pin 1n
+CDECOUPLE vdd_pin 0 10n
+
+* 50 uA, then 500 uA with 10 ns edges
+ILOAD vout vss pwl(0 50u {step_time} 50u {step_time + 10n} 500u)
+CLOAD vout vss 2n
+
+VGND vss 0 0
+
+* bench reference
+VREF ref_source 0 0.5
+RREF ref_source vref 10k
+CREF vref 0 1p
+
+* ratio pins through 10 kOhm
+VR5 rs5 0 {floor(p/4)*vdd}
+VR4 rs4 0 {(floor(p/2) - 2*floor(p/4))*vdd}
+VR3 rs3 0 {(p - 2*floor(p/2))*vdd}
+VR2 rs2 0 {floor(q/4)*vdd}
+VR1 rs1 0 {(floor(q/2) - 2*floor(q/4))*vdd}
+VR0 rs0 0 {(q - 2*floor(q/2))*vdd}
+RR5 rs5 ratio5 10k
+RR4 rs4 ratio4 10k
+RR3 rs3 ratio3 10k
+RR2 rs2 ratio2 10k
+RR1 rs1 ratio1 10k
+RR0 rs0 ratio0 10k
+
+* test pins held static
+RTEST test_en vss 10k
+RRESET rst_n vss 10k
+RCLKTEST clk_test vss 10k
+CTEST test_out vss 10p
+RTESTLOAD test_out vss 1meg
+
+XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
++ test_en rst_n clk_test test_out ratio_err wr_top
+
+* start near the operating point
+.ic v(vout)={vout_start} v(xdut.nm)={vdd - vout_start}
+
+.control
+set num_threads=1
+save vout vdd_pin xdut.vctrl xdut.boost
+tran 2n $&stop_time
+let light_start = $&step_time - 2u
+let heavy_start = $&stop_time - 2u
+meas tran mean_light avg v(vout) from=$&light_start to=$&step_time
+meas tran mean_heavy avg v(vout) from=$&heavy_start to=$&stop_time
+meas tran lowest min v(vout) from=$&step_time to=$&stop_time
+meas tran vctrl_final avg v(xdut.vctrl) from=$&heavy_start to=$&stop_time
+let vctrl_band = vctrl_final - 0.02
+meas tran vctrl_reached when v(xdut.vctrl)=$&vctrl_band rise=last
+let vout_50ua_mv = 1000*mean_light
+let vout_500ua_mv = 1000*mean_heavy
+let undershoot_mv = 1000*(mean_light - lowest)
+let vctrl_settle_us = 1e6*(vctrl_reached - $&step_time)
+echo "vout_50ua_mv = $&vout_50ua_mv"
+echo "vout_500ua_mv = $&vout_500ua_mv"
+echo "undershoot_mv = $&undershoot_mv"
+echo "vctrl_settle_us = $&vctrl_settle_us"
+rusage totcputime
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+Each row restates a fault found in the plan before design, with the fix and the test or run that covers it. A test marked open is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failing case
+     - severity
+     - fix
+     - test or run
+   * - S2X and NX as single units pass charge only through the NX rail capacitance, so 1/7 misses by about 80 mV
+     - serious
+     - every role is two halves in opposite phase
+     - ratio_1_7 and ratio_6_7 (test_ratio prints nx_mv, vneg_mv and vpos_mv beside err_mv), open
+   * - switches to VOUT with only the PMOS half stay off at 1/7, where VOUT is 0.26 V
+     - serious
+     - the decoder enables the TG half with the larger drive per node and code
+     - decoder test (tests/decoder) checks the half for every code, ratio_1_7 open
+   * - plate parasitics of NM pump about 19 uA through the small S2X and NX, so 1/7 lands near the 18 mV limit
+     - serious
+     - S2X and NX are two 30 pF halves each
+     - ratio_1_7, ratio_6_7, model_ratios, open
+   * - auto-selecting well rails see only VDD/7 and float at 1/7 and 6/7
+     - serious
+     - the mode bit sets VNEG and VPOS through static switches, with a cross-coupled clamp for power-up and MIM reservoirs
+     - test_ratio prints NX, VNEG and VPOS; start-up runs in each NX mode from NX at 0 V, not yet made
+   * - 3/5 chosen at 1.7 V settles near 0.96 V with slow devices
+     - serious
+     - 2/3 below 1.78 V and 3/5 from 1.78 V
+     - regulation runs at 1.77 V and 1.78 V with slow devices, not yet made
+   * - the standard-threshold input pair leaves the input range near 0.55 V at the slow corner
+     - serious
+     - pfet_01v8_lvt input pair
+     - test_path with the sweep to 1.5 V at the slow corner, open
+   * - the droop comparator chatters at its threshold while the integrator climbs slowly
+     - moderate
+     - assist current into the PI capacitor while tripped, anti-windup clamp
+     - undershoot and vout_heavy; regulation prints vctrl_settle_us, open
+   * - code 0 was both the sweep command and an invalid code
+     - moderate
+     - validity is judged on the code that reaches the decoder
+     - decoder test, code 0 with TEST_EN high and low
+   * - static selects below the phase-switch width add about 20 Ohm
+     - moderate
+     - selects four times as wide as the phase switches they feed
+     - efficiency, vout_heavy, open
+   * - gate drive for 50 Ohm of R_FSL is twice its budget
+     - moderate
+     - R_FSL of 85 Ohm at about 10 MHz
+     - efficiency rows and model_agreement, open
+   * - no per-bench CPU count, start-up bench near 14 CPU minutes
+     - moderate
+     - budgets in switching periods, .ic near the operating point, anti-windup
+     - README bench budgets; the start-up bench is above budget, listed as cpu_budget
+   * - ripple near 28 mV at the fast corner
+     - moderate
+     - none, the stretch row gates nothing
+     - ripple_stretch, printed once the model exists
+   * - a test ratio precharged near target passes with a dead or weak array
+     - serious
+     - test_ratio runs two converters from 40 mV above and below target until they agree within 2 mV and reports the worse error
+     - test_ratio
+   * - select registers clocked only by CLK_TEST never load a ratio in normal operation
+     - serious
+     - select registers clocked by the clock-mux output and free of RST_N, CLK_TEST static in closed-loop benches
+     - function, efficiency, regulation and quiescent hold CLK_TEST low
+   * - well rails float while NX is idle in 3/5 and 2/3
+     - serious
+     - idle state ties VNEG to VSS and VPOS to VDD
+     - DC run at 125 C, not yet made (idle_well_dc_125c)
+   * - the S2X switch to VOUT has about 1.16 V of drive at 5/7 and 2/7 at the slow corner
+     - serious
+     - bootstrapped gate
+     - not built (s2x_gate_bootstrap)
+   * - sequencer steps faster than the output settles
+     - moderate
+     - 512 clocks per tap step
+     - not yet checked by a bench (sequencer_dwell_check)
+   * - droop comparator offset in no budget
+     - moderate
+     - offset budget and a mismatch run of the trip point
+     - not built (droop_offset_mismatch)
