@@ -85,19 +85,42 @@ save clk en_s2 en_s1 en_nm en_sx en_nx x2_vdd x2_vss x2_nm x1_vdd x1_vss x1_nm
 tran 0.2n 2.6u
 rusage totcputime
 
-* levels decoded for 3/5
 let half = $&vdd/2
-let first_clock = 300.5n
-compose outputs values 0
+let last = length(time) - 1
 let wrong = 0
 let settled = 0
-foreach pair en_s2:1 en_s1:1 en_nm:1 en_sx:0 en_nx:0 x2_vdd:1 x2_vss:0 x2_nm:0 x1_vdd:0 x1_vss:0 x1_nm:1 xl_vdd:0 xl_vss:1 xl_nm:0 xm_vdd:0 xm_vss:0 byp:0 mode:0 wneg_nx:0 wpos_nx:0 hn_vout:0 hp_vout:1 hn_out1:1 hp_out1:0 hn_nm:1 hp_nm:0 hn_x2:0 hp_x2:1 hn_x1:1 hp_x1:0 hn_xl:1 hp_xl:0 ratio_err:0 tap0:0 tap1:0
-  strcpy node $pair
-  set node = "$pair"
+
+* levels decoded for 3/5, each node settled after the last sample on the wrong side
+foreach node en_s2 en_s1 en_nm x2_vdd x1_nm xl_vss hp_vout hn_out1 hn_nm hp_x2 hn_x1 hn_xl
+  let late = vecmax(time * (v($node) lt half))
+  let settled = max(settled, late)
+  if v($node)[last] lt half
+    echo "wrong level on $node"
+    let wrong = wrong + 1
+  end
 end
-let last = length(time) - 1
-foreach node en_s2 en_s1 en_nm en_sx en_nx x2_vdd x2_vss x2_nm x1_vdd x1_vss x1_nm xl_vdd xl_vss xl_nm xm_vdd xm_vss byp mode wneg_nx wpos_nx hn_vout hp_vout hn_out1 hp_out1 hn_nm hp_nm hn_x2 hp_x2 hn_x1 hp_x1 hn_xl hp_xl ratio_err tap0 tap1
-  echo $node
+foreach node en_sx en_nx x2_vss x2_nm x1_vdd x1_vss xl_vdd xl_nm xm_vdd xm_vss byp mode wneg_nx wpos_nx hn_vout hp_out1 hp_nm hn_x2 hp_x1 hp_xl ratio_err tap0 tap1
+  let late = vecmax(time * (v($node) gt half))
+  let settled = max(settled, late)
+  if v($node)[last] gt half
+    echo "wrong level on $node"
+    let wrong = wrong + 1
+  end
 end
+
+* from the first rising clock edge
+let settle = (settled - 300n) * 1e9
+
+let supply_sentinel = -1
+let logic_current = supply_sentinel
+meas tran logic_current avg i(VLOGIC) from=1.6u to=2.6u
+if logic_current eq supply_sentinel
+  echo "supply current not measured"
+else
+  let supply = logic_current * 1e6
+  echo "supply_ua = $&supply"
+end
+echo "settle_ns = $&settle"
+echo "wrong_outputs = $&wrong"
 .endc
 .end
