@@ -48,8 +48,8 @@ meas tran t_release when v(boost)=half fall=1
 meas tran v_trip_slow find v(vout) when v(boost)=half rise=2
 meas tran v_release_slow find v(vout) when v(boost)=half fall=2
 meas tran i_assist avg i(vassist) from=6u to=6.5u
-meas tran vctrl_a find v(vctrl) at=5.5u
-meas tran vctrl_b find v(vctrl) at=6u
+meas tran vctrl_a find v(vctrl) at=6u
+meas tran vctrl_b find v(vctrl) at=7u
 meas tran i_cmp avg i(vddc) from=3u to=5u
 meas tran i_ea avg i(vdde) from=3u to=5u
 meas tran i_bias avg i(vddb) from=3u to=5u
@@ -63,7 +63,7 @@ let hysteresis_mv = (v_release_slow-v_trip_slow)*1000
 let delay_ns = (t_trip-t_cross)*1e9
 let release_delay_ns = (t_release-8u)*1e9
 let assist_ua = -i_assist*1e6
-let vctrl_slope = (vctrl_b-vctrl_a)*2
+let vctrl_slope = vctrl_b-vctrl_a
 let idd_cmp_ua = -i_cmp*1e6
 let idd_ea_ua = -i_ea*1e6
 let idd_bias_ua = -i_bias*1e6

@@ -21,7 +21,7 @@ Every figure below comes from the schematic with estimated wire loads. The array
 
 | row | figure | run | state |
 |---|---|---|---|
-| function_typical | not yet read back | `signoff sim signoff/wensley_rail.toml function --corner tt_1v80_27c` | open |
+| function_typical | no value, the run timed out after 15 minutes | `signoff sim signoff/wensley_rail.toml function --corner tt_1v80_27c` | open |
 | every other row | not yet measured | `signoff run signoff/wensley_rail.toml` | listed in signoff/pending |
 
 A scratch start-up run at typical with interim level shifters and test-path blocks reached 870 mV 12 us after the start of the 10 us supply ramp and was still rising. It took 63 CPU minutes, because the VCO ran near 86 MHz with BOOST asserted.
