@@ -6,6 +6,7 @@ wensley-rail bias start-up from fast and slow supply ramps
 .include cells/wr_opamp.spice
 .include cells/wr_bias.spice
 .include cells/wr_droop_cmp.spice
+.include cells/wr_over_cmp.spice
 .include cells/wr_test_buf.spice
 .csparam vdd = {vdd}
 
@@ -24,6 +25,8 @@ VREF ref_source 0 pwl(0 0 {ramp} 0.5)
 RREF ref_source vref 10k
 VTAP tap_source 0 pwl(0 0 {ramp} 0.52)
 RTAP tap_source vtap 10k
+VTAPH taph_source 0 pwl(0 0 {ramp} 0.48)
+RTAPH taph_source vtaph 10k
 RASSIST assist vref 100k
 
 * test mode off
@@ -32,7 +35,7 @@ RTESTIN test_in 0 10k
 CTEST test_out 0 10p
 RTESTLOAD test_out 0 1meg
 
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd 0 wr_bias
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd 0 wr_bias
 
 * bias outputs into their own amplifiers and vco, through ammeters
 VMEA ea_in ib_ea 0
@@ -40,6 +43,7 @@ VMCMP cmp_in ib_cmp 0
 VMVCO vco_in ib_vco 0
 XAMP vref amp_out amp_out ea_in vdd 0 wr_opamp
 XCMP vtap vref assist boost cmp_in vdd 0 wr_droop_cmp
+XOVR vtaph vref assist 0 ib_ovr vdd 0 wr_over_cmp
 XVCO 0 boost vco_in clk_vco vdd 0 wr_vco
 XTBUF test_in test_out test_en ib_buf vdd 0 wr_test_buf
 CWCLK clk_vco 0 50f

@@ -21,7 +21,7 @@ RNODE node test_node 5k
 VTESTEN test_en_source 0 {vdd}
 RTESTEN test_en_source test_en 10k
 
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd 0 wr_bias
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd 0 wr_bias
 XTDIV test_node test_div test_en vdd 0 wr_test_div
 XBUF test_div loop_x test_out test_en ib_buf vdd 0 wr_test_buf_core
 

@@ -24,9 +24,10 @@ ROUT vout_src vout 100
 COUT vout vss 2n
 
 * error amplifier, comparator and the VCO they drive, from their own bias
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd_pin vss wr_bias
-XEA vout vref vtap assist vctrl ib_ea vdd_pin vss wr_error_amp
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd_pin vss wr_bias
+XEA vout vref vtap vtaph assist vctrl ib_ea vdd_pin vss wr_error_amp
 XCMP vtap vref assist boost ib_cmp vdd_pin vss wr_droop_cmp
+XOVR vtaph vref assist vctrl ib_ovr vdd_pin vss wr_over_cmp
 XVCO vctrl boost ib_vco clk_vco vdd_pin vss wr_vco
 XMUX clk_vco clk_test test_en clk vdd_pin vss wr_clk_mux
 RTEST test_en vss 10k

@@ -6,6 +6,7 @@ wensley-rail error amplifier loop gain in its pi network, loaded by the vco
 .include cells/wr_opamp.spice
 .include cells/wr_bias.spice
 .include cells/wr_droop_cmp.spice
+.include cells/wr_over_cmp.spice
 .include cells/wr_clk_mux.spice
 .include cells/wr_test_mux.spice
 .include cells/wr_test_div.spice
@@ -34,10 +35,11 @@ RTAP1 tap1 0 10k
 ROUT1 out1 0 10k
 RNM nm 0 10k
 
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd 0 wr_bias
-XNET vout vtap assist vctrl sum 0 wr_error_amp_network
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd 0 wr_bias
+XNET vout vtap vtaph assist vctrl sum 0 wr_error_amp_network
 XAMP vref sum loop_y ib_ea vdd 0 wr_opamp
 XCMP vtap vref assist boost ib_cmp vdd 0 wr_droop_cmp
+XOVR vtaph vref assist vctrl ib_ovr vdd 0 wr_over_cmp
 XVCO vctrl boost ib_vco clk_vco vdd 0 wr_vco
 XMUX clk_vco clk_test test_en clk vdd 0 wr_clk_mux
 XTMUX vout out1 nm vctrl tap0 tap1 test_en test_node vdd 0 wr_test_mux
@@ -74,6 +76,7 @@ foreach vctrl_level 0.7 1.0
   let crossings = mean(abs(above[1,points-1] - above[0,points-2]))*(points-1)
   if crossings ne 1
     echo "vctrl crossed $vctrl_level V $&crossings times between 0.9 and 1.1 V"
+    print v(force) v(vctrl)
     quit 1
   end
   let coarse = 0

@@ -13,6 +13,7 @@ wensley-rail efficiency at 3/5 and 500 uA
 .include cells/wr_opamp.spice
 .include cells/wr_bias.spice
 .include cells/wr_droop_cmp.spice
+.include cells/wr_over_cmp.spice
 .include cells/wr_test_mux.spice
 .include cells/wr_test_div.spice
 .include build/rtl/wr_decoder.spice

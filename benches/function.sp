@@ -13,6 +13,7 @@ wensley-rail start-up from a supply ramp into 4 kOhm and 2 nF
 .include cells/wr_opamp.spice
 .include cells/wr_bias.spice
 .include cells/wr_droop_cmp.spice
+.include cells/wr_over_cmp.spice
 .include cells/wr_test_mux.spice
 .include cells/wr_test_div.spice
 .include cells/wr_por.spice

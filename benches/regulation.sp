@@ -13,6 +13,7 @@ wensley-rail regulation, 50 uA then a step to 500 uA
 .include cells/wr_opamp.spice
 .include cells/wr_bias.spice
 .include cells/wr_droop_cmp.spice
+.include cells/wr_over_cmp.spice
 .include cells/wr_test_mux.spice
 .include cells/wr_test_div.spice
 .include cells/wr_power_array.spice

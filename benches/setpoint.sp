@@ -6,6 +6,7 @@ wensley-rail set point, VOUT where the error amplifier balances
 .include cells/wr_opamp.spice
 .include cells/wr_bias.spice
 .include cells/wr_droop_cmp.spice
+.include cells/wr_over_cmp.spice
 .include cells/wr_clk_mux.spice
 .include cells/wr_error_amp.spice
 .include cells/wr_test_buf.spice
@@ -37,9 +38,10 @@ RTESTIN test_in 0 10k
 CTEST test_out 0 10p
 RTESTLOAD test_out 0 1meg
 
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd 0 wr_bias
-XEA vout vref vtap assist vctrl ib_ea vdd 0 wr_error_amp
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd 0 wr_bias
+XEA vout vref vtap vtaph assist vctrl ib_ea vdd 0 wr_error_amp
 XCMP vtap vref assist boost ib_cmp vdd 0 wr_droop_cmp
+XOVR vtaph vref assist vctrl ib_ovr vdd 0 wr_over_cmp
 XVCO vctrl boost ib_vco clk_vco vdd 0 wr_vco
 XMUX clk_vco clk_test test_en clk vdd 0 wr_clk_mux
 XTBUF test_in test_out test_en ib_buf vdd 0 wr_test_buf

@@ -40,7 +40,7 @@ RTAP1 tap1_source tap1 10k
 CTEST test_out 0 10p
 RTESTLOAD test_out 0 1meg
 
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd 0 wr_bias
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd 0 wr_bias
 XTMUX vout out1 nm vctrl tap0 tap1 test_en test_node vdd 0 wr_test_mux
 XTDIV test_node test_div test_en vdd 0 wr_test_div
 XTBUF test_div test_out test_en ib_buf vdd 0 wr_test_buf

@@ -1,4 +1,4 @@
-.subckt wr_bias IB_EA IB_CMP IB_BUF IB_VCO VDD VSS
+.subckt wr_bias IB_EA IB_CMP IB_BUF IB_VCO IB_OVR VDD VSS
 
 * core, about 0.5 uA a branch
 XMP1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,5 +20,6 @@ XMEA IB_EA ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMCMP IB_CMP ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBUF IB_BUF ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVCO IB_VCO ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XMOVR IB_OVR ngate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends wr_bias

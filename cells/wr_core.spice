@@ -5,11 +5,12 @@
 + TAP0 TAP1
 
 * bias
-XBIAS IB_EA IB_CMP IB_BUF IB_VCO VDD VSS wr_bias
+XBIAS IB_EA IB_CMP IB_BUF IB_VCO IB_OVR VDD VSS wr_bias
 
 * regulation loop
-XEA VOUT VREF VTAP ASSIST VCTRL IB_EA VDD VSS wr_error_amp
+XEA VOUT VREF VTAP VTAPH ASSIST VCTRL IB_EA VDD VSS wr_error_amp
 XCMP VTAP VREF ASSIST BOOST IB_CMP VDD VSS wr_droop_cmp
+XOVR VTAPH VREF ASSIST VCTRL IB_OVR VDD VSS wr_over_cmp
 XVCO VCTRL BOOST IB_VCO CLK_VCO VDD VSS wr_vco
 
 * clocking

@@ -1,9 +1,9 @@
-.subckt wr_error_amp VOUT VREF VTAP ASSIST VCTRL IBIAS VDD VSS
-XNET VOUT VTAP ASSIST VCTRL sum VSS wr_error_amp_network
+.subckt wr_error_amp VOUT VREF VTAP VTAPH ASSIST VCTRL IBIAS VDD VSS
+XNET VOUT VTAP VTAPH ASSIST VCTRL sum VSS wr_error_amp_network
 XAMP VREF sum VCTRL IBIAS VDD VSS wr_opamp
 .ends wr_error_amp
 
-.subckt wr_error_amp_network VOUT VTAP ASSIST VCTRL SUM VSS
+.subckt wr_error_amp_network VOUT VTAP VTAPH ASSIST VCTRL SUM VSS
 
 * vout divider, 500 kohm
 * every 50 kohm unit is the same strip so the half-point ratio tracks
@@ -14,7 +14,9 @@ XRU4 upper3 upper4 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 * the tap sits 8.6 kohm above the half point, which centres the droop trip near 961 mV
 XRU5 upper4 VTAP VSS sky130_fd_pr__res_high_po w=1.41 l=181.83
 XRTAP VTAP half VSS sky130_fd_pr__res_high_po w=1.41 l=37.77
-XRL1 half lower1 VSS sky130_fd_pr__res_high_po w=1.41 l=220
+* the overshoot tap sits the same 8.6 kohm below the half point, which puts its trip near 1.04 V
+XRTAPH half VTAPH VSS sky130_fd_pr__res_high_po w=1.41 l=37.77
+XRL1 VTAPH lower1 VSS sky130_fd_pr__res_high_po w=1.41 l=181.83
 XRL2 lower1 lower2 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 XRL3 lower2 lower3 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 XRL4 lower3 lower4 VSS sky130_fd_pr__res_high_po w=1.41 l=220

@@ -7,17 +7,20 @@ XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 CWB BOT VSS 540f
 CWT TOP VSS 30f
 
-* phase switches
-* nmos 30 um: 40 ohm at a 0.36 V node, 100 ohm at 0.72 V
-* pmos 80 um: 180 ohm at a 1.08 V node, 45 ohm at VDD
-XNT1 TOP NT1 T1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XPT1 TOP PT1 T1 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XNT2 TOP NT2 T2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XPT2 TOP PT2 T2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* phase switches, lvt
+* at 1.62 V and -40 C the standard-threshold pair leaves a dead band near 0.9 V (nmos 3 kohm at 0.8 V,
+* pmos 4.2 kohm at 1.0 V), and test ratios there settled in several us instead of under one
+* nmos 30 um: 33 ohm at a 0.4 V node, 68 ohm at 0.8 V (383 ohm slow and cold)
+* pmos 80 um at 0.5 um: 339 ohm at a 1.0 V node slow and cold; at the 0.35 um minimum it read 179 ohm there
+* but leaked 48 uA at 1.98 V and 125 C fast, against 5.3 uA at 0.5 um and 14.5 uA for the standard 0.15 um device
+XNT1 TOP NT1 T1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPT1 TOP PT1 T1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNT2 TOP NT2 T2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPT2 TOP PT2 T2 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * final drivers, about 0.4 ns into each switch gate
 XDNT1n NT1 GT1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

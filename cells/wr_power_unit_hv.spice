@@ -8,28 +8,30 @@ CWB BOT VSS 270f
 CWT TOP VSS 30f
 
 * top plate switches, g5v0d10v5
+* the pmos is three times the 40 um that gave 1.45 kohm at a 1.4 V node slow and cold, which
+* left 6/7 unsettled after 5 us there; drivers are scaled with the switches
 * the top plate reaches NX (-VOUT or 2 VDD - VOUT), so the nmos sits in deep n-well on VNEG
 * and the pmos n-well is VPOS; low mode uses the nmos, high mode the pmos
-XNT1 TOP NT1 T1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XPT1 TOP PT1 T1 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XNT2 TOP NT2 T2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XPT2 TOP PT2 T2 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNT1 TOP NT1 T1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XPT1 TOP PT1 T1 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XNT2 TOP NT2 T2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XPT2 TOP PT2 T2 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* bottom plate switches, in range
-XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* bottom plate switches, in range, lvt as in the main unit
+XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * final drivers of the top plate switches in the VNEG..VDD and VSS..VPOS domains
-XDNT1n NT1 GT1N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDNT1p NT1 GT1N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDPT1n PT1 GT1P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDPT1p PT1 GT1P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDNT2n NT2 GT2N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDNT2p NT2 GT2N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDPT2n PT2 GT2P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDPT2p PT2 GT2P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDNT1n NT1 GT1N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDNT1p NT1 GT1N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 nf=2 ad=1.31 as=2.61 pd=10.58 ps=21.16
+XDPT1n PT1 GT1P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDPT1p PT1 GT1P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.58 ps=35.16
+XDNT2n NT2 GT2N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XDNT2p NT2 GT2N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 nf=2 ad=1.31 as=2.61 pd=10.58 ps=21.16
+XDPT2n PT2 GT2P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDPT2p PT2 GT2P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.58 ps=35.16
 
 * final drivers of the bottom plate switches
 XDNB1n NB1 GB1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

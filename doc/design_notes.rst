@@ -67,7 +67,13 @@ The shim still prints "time reversal" when ngspice rejects a step after the logi
 
 Integrator windup after start-up
 --------------------------------
-The start-up run at typical ends at 1058.8 mV, above the 1030 mV limit. During the supply ramp the integrator and the droop assist drive VCTRL to the anti-windup clamp near 1.3 V. After VOUT reaches the set point VCTRL falls only about 65 mV/us, and more slowly as the overshoot shrinks, because the integrator is 1 MOhm into 2 pF. The VCO therefore stays near its maximum and VOUT near the open-loop 3/5 level for most of the run. A clamp just above the VCTRL of the VCO ceiling or an overshoot path that sources current into ASSIST is needed.
+The start-up run at typical ended at 1058.8 mV, above the 1030 mV limit. During the supply ramp the integrator and the droop assist drive VCTRL to the anti-windup clamp near 1.3 V. After VOUT reaches the set point VCTRL falls only about 65 mV/us, and more slowly as the overshoot shrinks, because the integrator is 1 MOhm into 2 pF. The VCO therefore stays near its maximum and VOUT near the open-loop 3/5 level for most of the run. A lower clamp alone would not do: from the VCTRL of the VCO ceiling to the 250 uA operating point is still about 0.25 V, or some 17 us at the integrator's rate.
+
+The fix is an overshoot comparator (wr_over_cmp), the droop comparator's input stage with its inputs swapped, on a second tap 8.6 kOhm below the half point. It trips near 1.04 V and, while tripped, sources 1 uA into ASSIST, so VCTRL falls at about 0.5 V/us. With it, and with the lvt switches below at 0.35 um, a start-up run at typical (``signoff sim`` of the function bench at tt_1v80_27c, schematic, before the native cut-off below was added) ended at 990.2 mV, against 1061.9 mV for the same switches without it.
+
+Latch of the overshoot assist
+-----------------------------
+The first overshoot comparator had no limit on its current. In DC sweeps of the amplifier loop (ea_loop) VCTRL read 1 mV at VOUT from 0.9 V upward at about half the points: with the integrator saturated at VSS, the 1 uA runs through RZ and RIN into the divider, lifts VTAPH by about 0.12 V and holds the comparator tripped. The same state can follow a long overshoot at no load. A native nfet_03v3_nvt in series, gate on VCTRL and source on ASSIST, stops the current once VCTRL falls to about 0.2 to 0.46 V over the corners, where the VCO is near its floor anyway. With it ea_loop finds a single crossing again (111.5 degrees at typical).
 
 Start-up from low VOUT at 3/5
 -----------------------------
@@ -83,4 +89,8 @@ The kit's standard-cell netlists carry no junction areas, and the configuration 
 
 Test ratios at the slow corner
 ------------------------------
-At ss_1v62_m40c the test-mode output settles far more slowly than at typical, so the two settled errors of 1/7, 1/2, 3/5 and 6/7 ended 3.7 to 27 mV apart after 5 us phases, and those runs print no figure. Scratch runs with 10 us phases still had not settled. 3/5 came from above to 16.3 mV and from below only to 14.8 mV, still rising. 6/7 reached 11.7 mV from above and -1.2 mV from below, still rising. The time constant at the slow corner is several microseconds, against about 0.75 us at typical, and its cause (switch resistance at 1.62 V and -40 C, or the HV level shifters) is not yet found.
+At ss_1v62_m40c the test-mode output settled far more slowly than at typical, so the two settled errors of 1/7, 1/2, 3/5 and 6/7 ended 3.7 to 27 mV apart after 5 us phases, and those runs printed no figure. Scratch runs with 10 us phases still had not settled (time constant near 3 us against about 0.75 us at typical).
+
+The cause is the standard-threshold phase switches. At 1.62 V and -40 C they leave a dead band around 0.9 V: a 30 um nmos reads 3 kOhm at a 0.8 V node and an 80 um pmos 4.2 kOhm at 1.0 V (DC on-resistance runs of single devices), and VOUT, OUT1 and NM all sit there. The g5v0d10v5 pmos of the S2X and NX top plates read 1.45 kOhm at 1.4 V, which held 6/7. With lvt phase switches in the main unit (nfet_01v8_lvt 30 um; pfet_01v8_lvt 80 um at 0.35 um) 1/2, 3/5 and 1/7 settled at the slow corner (-1.7, -0.8 and -15.2 mV), and with the HV top-plate switches three times wider 6/7 settled too (-6.6 mV at the slow corner, -8.5 mV at typical and -14.9 mV at the fast corner, where it had read -21.1 mV).
+
+The 0.35 um lvt pmos leaks 48 uA at 1.98 V and 125 C at the fast corner, and 1/7 there read 38.3 mV against 17.9 mV with the standard pmos (a run with only the HV change). The lvt pmos is therefore 0.5 um long, where it leaks 5.3 uA, less than the 14.5 uA of the standard 0.15 um device, and reads 339 Ohm at a 1.0 V node at the slow corner. With it 3/5 and 6/7 still settle at the slow corner (-0.3 and -6.0 mV) and 1/7 reads 16.0 mV at the fast corner. The gate area of the pmos switches grows about threefold, a cost in gate-drive loss that the efficiency runs carry.

@@ -11,8 +11,8 @@ VFAST fast_source 0 pwl(0 0 10u {vdd})
 VSLOW slow_source 0 pwl(0 0 1m {vdd})
 RFAST fast_source fast 0.2
 RSLOW slow_source slow 0.2
-XFAST ea_f cmp_f buf_f vco_f fast 0 wr_bias
-XSLOW ea_s cmp_s buf_s vco_s slow 0 wr_bias
+XFAST ea_f cmp_f buf_f vco_f ovr_f fast 0 wr_bias
+XSLOW ea_s cmp_s buf_s vco_s ovr_s slow 0 wr_bias
 
 * user diode loads
 VMF fast fast_m 0

@@ -15,7 +15,7 @@ Vddb vdd vdd_bias 0
 Vdde vdd vdd_ea 0
 Vddc vdd vdd_cmp 0
 
-Xbias ib_ea ib_cmp ib_buf ib_vco vdd_bias 0 wr_bias
+Xbias ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd_bias 0 wr_bias
 Vbuf vdd ib_buf 0.7
 Vvco vdd ib_vco 0.7
 
@@ -26,7 +26,7 @@ Cvout vout 0 2n
 Vref ref_src 0 0.5
 Rref ref_src vref 10k
 
-Xea vout vref vtap assist_ea vctrl ib_ea vdd_ea 0 wr_error_amp
+Xea vout vref vtap vtaph assist_ea vctrl ib_ea vdd_ea 0 wr_error_amp
 Vassist assist_cmp assist_ea 0
 Xcmp vtap vref assist_cmp boost ib_cmp vdd_cmp 0 wr_droop_cmp
 

@@ -18,8 +18,8 @@ VFORCE force 0 1.0
 RFORCE force vout 100
 RBOOST boost 0 10k
 
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd 0 wr_bias
-XEA vout vref vtap assist vctrl ib_ea vdd_amp 0 wr_error_amp
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd 0 wr_bias
+XEA vout vref vtap vtaph assist vctrl ib_ea vdd_amp 0 wr_error_amp
 XVCO vctrl boost ib_vco clk_vco vdd 0 wr_vco
 XLCMP ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLBUF ib_buf 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

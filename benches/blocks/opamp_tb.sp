@@ -15,7 +15,7 @@ VEN en_source 0 {vdd}
 REN en_source en 10k
 VIN in_source 0 dc 0.5
 RIN in_source inp 10k
-XBIAS ib_ea ib_cmp ib_buf ib_vco vdd 0 wr_bias
+XBIAS ib_ea ib_cmp ib_buf ib_vco ib_ovr vdd 0 wr_bias
 XBUF inp out en ib_buf vdd_amp 0 wr_test_buf
 CLOAD out 0 10p
 RLOAD out 0 1meg

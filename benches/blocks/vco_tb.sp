@@ -16,7 +16,7 @@ VBOOST boost_source 0 0
 RBOOST boost_source boost 1k
 
 * the bias generator sets both the floor and the ceiling
-XBIAS ib_ea ib_cmp ib_buf ib vdd 0 wr_bias
+XBIAS ib_ea ib_cmp ib_buf ib ib_ovr vdd 0 wr_bias
 XLEA ib_ea ib_ea vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLCMP ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLBUF ib_buf ib_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
