@@ -24,12 +24,12 @@ XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 p
 XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * final drivers of the top plate switches in the VNEG..VDD and VSS..VPOS domains
-XDNT1n NT1 GT1N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDNT1p NT1 GT1N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 nf=2 ad=1.31 as=2.61 pd=10.58 ps=21.16
+XDNT1n NT1 GT1N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNT1p NT1 GT1N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDPT1n PT1 GT1P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDPT1p PT1 GT1P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.58 ps=35.16
-XDNT2n NT2 GT2N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDNT2p NT2 GT2N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 nf=2 ad=1.31 as=2.61 pd=10.58 ps=21.16
+XDNT2n NT2 GT2N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNT2p NT2 GT2N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XDPT2n PT2 GT2P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDPT2p PT2 GT2P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.58 ps=35.16
 

@@ -94,3 +94,16 @@ At ss_1v62_m40c the test-mode output settled far more slowly than at typical, so
 The cause is the standard-threshold phase switches. At 1.62 V and -40 C they leave a dead band around 0.9 V: a 30 um nmos reads 3 kOhm at a 0.8 V node and an 80 um pmos 4.2 kOhm at 1.0 V (DC on-resistance runs of single devices), and VOUT, OUT1 and NM all sit there. The g5v0d10v5 pmos of the S2X and NX top plates read 1.45 kOhm at 1.4 V, which held 6/7. With lvt phase switches in the main unit (nfet_01v8_lvt 30 um; pfet_01v8_lvt 80 um at 0.35 um) 1/2, 3/5 and 1/7 settled at the slow corner (-1.7, -0.8 and -15.2 mV), and with the HV top-plate switches three times wider 6/7 settled too (-6.6 mV at the slow corner, -8.5 mV at typical and -14.9 mV at the fast corner, where it had read -21.1 mV).
 
 The 0.35 um lvt pmos leaks 48 uA at 1.98 V and 125 C at the fast corner, and 1/7 there read 38.3 mV against 17.9 mV with the standard pmos (a run with only the HV change). The lvt pmos is therefore 0.5 um long, where it leaks 5.3 uA, less than the 14.5 uA of the standard 0.15 um device, and reads 339 Ohm at a 1.0 V node at the slow corner. With it 3/5 and 6/7 still settle at the slow corner (-0.3 and -6.0 mV) and 1/7 reads 16.0 mV at the fast corner. The gate area of the pmos switches grows about threefold, a cost in gate-drive loss that the efficiency runs carry.
+
+NX at 1/7 at the slow corner
+----------------------------
+With the wider HV switches, 1/7 at ss_1v62_m40c read -19.7 mV from above and -24.9 mV from below and printed no figure, with NX at +197 mV and VNEG at +248 mV instead of about -0.2 V. The VNEG..VDD level shifters have g5v0d10v5 pmos pull-ups, weak at 1.62 V and -40 C, and with the three times larger drivers of the nmos top-plate switches they flipped slowly; their crowbar current ran into VNEG and through the well tie into NX. With the nmos-side drivers back at their first size and the shifter pull-ups at 4 um, NX reads -187 mV and 1/7 settles at 8.6 mV at the slow corner, 10.4 mV at typical and 16.5 mV at the fast corner (test_ratio runs, schematic).
+
+Leakage into ASSIST at the fast corner
+--------------------------------------
+The first overshoot comparator switched its source current with a short pmos at the mirror's drain. At 125 C at the fast corner that switch leaks into ASSIST, and every nA there moves the set point by about 2 mV at VOUT through RIN. ea_loop at ff_1v98_125c found no VCTRL crossing near its operating point. The mirror gate is now also taken to VDD while idle, so the long mirror device blocks as well, and ea_loop gives 110.6 degrees there.
+
+Settling time of the test ratios
+--------------------------------
+After the changes above, 6/7 at the slow corner ended 2.05 mV apart (-4.0 and -6.1 mV) after 5 us phases. Each phase is now 6 us, and the run reads -5.7 mV. Every test-ratio run costs about a fifth more.
+

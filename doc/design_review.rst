@@ -36,7 +36,7 @@ Each row restates a fault found in the plan before design, with the fix and the 
      - test_path with the sweep to 1.5 V at the slow corner, open
    * - the droop comparator chatters at its threshold while the integrator climbs slowly
      - moderate
-     - assist current into the PI capacitor while tripped, anti-windup clamp
+     - assist current into the PI capacitor while tripped, anti-windup clamp; an overshoot comparator sources the opposite current above about 1.04 V, against windup after start-up
      - undershoot and vout_heavy; regulation prints vctrl_settle_us, open
    * - code 0 was both the sweep command and an invalid code
      - moderate

@@ -10,7 +10,8 @@ wensley-rail is a fully integrated switched-capacitor DC-DC converter IP for SKY
                  ^                                     S2, S1, NM, S2X (HV), NX (HV)
  power-on reset -+                                                       VOUT --> 2 nF, load
  VOUT, OUT1, NM, VCTRL --> test mux --> divider --> buffer --> TEST_OUT
- bias generator --> amplifiers, comparator, VCO floor
+ VOUT taps --> droop and overshoot comparators --> assist current into the PI capacitor
+ bias generator --> amplifiers, comparators, VCO floor
 ```
 
 ## Ratio per supply
@@ -35,7 +36,7 @@ Every figure below comes from the schematic with estimated wire loads, because t
 | regulation | vout_heavy | 990.2 mV | 608.5 mV | 984.1 mV | open | | | |
 | regulation | undershoot | 80.3 mV | 459.5 mV | 204.2 mV | open | | | |
 | quiescent | quiescent | 13.0 uA | | | met | 30 us near the VCO floor | 1.5 | 1043 |
-| test_ratio | ratio_1_7 | 9.4 mV | not settled (-17.6, -13.9) | 17.0 mV | open | 10 us, 100 periods at 10 MHz | 6.3 | 1044 |
+| test_ratio | ratio_1_7 | 9.4 mV | not settled (-17.6, -13.9) | 17.0 mV | open | 12 us, 120 periods at 10 MHz | 6.3 | 1044 |
 | test_ratio | ratio_1_2 | -2.3 mV | not settled (-3.0, -14.3) | -2.0 mV | open | | | |
 | test_ratio | ratio_3_5 | -1.0 mV | not settled (19.1, 4.9) | 0.0 mV | open | | | |
 | test_ratio | ratio_2_3 | 0.6 mV | 2.2 mV | 7.5 mV | met | | | |
