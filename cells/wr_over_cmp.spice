@@ -34,13 +34,11 @@ XMNI2 over_n tripped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 
 * assist source, 1 uA while tripped
 * ASSIST sits near 0.5 V, which leaves the 2 by 2 um mirror more than 0.8 V of headroom at 1.62 V.
-* Every nA that reaches ASSIST while idle moves the set point by 2 mV at VOUT (through RIN), and a
-* short switch alone leaks about 0.1 uA at 125 C fast, so the mirror gate is also taken to VDD while
-* idle and the long mirror device blocks as well
-XMPG1 source_gate over_n IBIAS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPG2 source_gate tripped VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPS1 source1 source_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-XMPS2 gated over_n source1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Every nA that reaches ASSIST while idle moves the set point by about 2 mV at VOUT (through RIN). A
+* 0.15 um switch leaks 89 nA at 125 C fast and a 1 um one 1.5 pA, so the switch is long. Switching the
+* mirror gate instead disturbed IBIAS on every trip and raised VOUT after start-up by 38 mV at the slow corner
+XMPS1 source1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XMPS2 gated over_n source1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * native cut-off: with its source on ASSIST the nvt device stops the current once VCTRL falls to
 * about 0.2 to 0.46 V over the corners, where the vco is already near its floor; without it the
 * integrator saturates at VSS, the current runs through RZ and RIN into the divider, lifts VTAPH and

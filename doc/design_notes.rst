@@ -101,7 +101,9 @@ With the wider HV switches, 1/7 at ss_1v62_m40c read -19.7 mV from above and -24
 
 Leakage into ASSIST at the fast corner
 --------------------------------------
-The first overshoot comparator switched its source current with a short pmos at the mirror's drain. At 125 C at the fast corner that switch leaks into ASSIST, and every nA there moves the set point by about 2 mV at VOUT through RIN. ea_loop at ff_1v98_125c found no VCTRL crossing near its operating point. The mirror gate is now also taken to VDD while idle, so the long mirror device blocks as well, and ea_loop gives 110.6 degrees there.
+The first overshoot comparator switched its source current with a short pmos at the mirror's drain. At 125 C at the fast corner that switch leaks into ASSIST, and every nA there moves the set point by about 2 mV at VOUT through RIN. ea_loop at ff_1v98_125c found no VCTRL crossing near its operating point. Taking the mirror gate to VDD while idle cured this (110.6 degrees at ff_1v98_125c), but connecting that gate back to IBIAS on every trip disturbed the comparator's own bias, and the start-up run at the slow corner rose from 1019.5 to 1051.4 mV (CI runs of the two commits, schematic). The switch is now 1 um long instead (1.5 pA of leakage at 125 C fast, against 89 nA at 0.15 um), and the mirror gate stays on IBIAS. The start-up run then reads 1013.3 mV at the slow corner and ea_loop 110.6 degrees at the fast corner (signoff sim runs, schematic).
+
+At typical the start-up run read 989.6 mV before the level-shifter and driver change above and 1024.1 and 1023.0 mV after it, with either form of the switch. The run ends close to its 1030 mV limit, and the cause of those 34 mV is not yet found.
 
 Settling time of the test ratios
 --------------------------------
