@@ -25,53 +25,38 @@ The ratio pins are set by the system. The select registers are clocked by the cl
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because the array is not drawn yet. Figures, CPU minutes and peak memory are from a CI run of commit 797f173 (`.ci/run` on a clean clone, `signoff run signoff/wensley_rail.toml`, 2,670 s for the spec group). Its verdict was SIGNOFF FAIL. At the slow corner four test-ratio runs ended with their two settled errors more than 2 mV apart, so they printed no figure, and a run without a figure is an error that signoff/pending cannot excuse. Every other failing item was listed in signoff/pending except ratio_1_7, which has been added since. The full CI has not been rerun after that change. CPU minutes and peak memory were sampled from each ngspice process every 3 s and are given for the costliest run of the bench. Expansion times come from the separate runs named in the notes below the table. Runs of under 0.1 CPU minutes were not always sampled.
+Every figure below comes from the schematic with estimated wire loads, because the array is not drawn yet. Figures, CPU minutes and peak memory are from a CI run of commit 00e4bc2 (`.ci/run` on a clean clone, `signoff run` ended SIGNOFF OPEN after 3,009 s of spec runs on 8 cores). CPU minutes are the worst single run of the bench over the corners, read from /proc while eight runs shared the machine; ranges over corners and samples are given where a row has several.
 
 | bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | simulated | CPU min | peak MB |
 |---|---|---|---|---|---|---|---|---|
-| function | function_typical, function | 1058.7 mV | 917.6 mV | 1129.2 mV | open (integrator windup) | 24 us, up to 840 periods at 35 MHz | 28.0 | 1046 |
+| function | function_typical, function | 1023.0 mV | 1013.3 mV | 1023.6 mV | met | 24 us, up to 840 periods at 35 MHz | 17.8 | 1025 |
 | function | function_unknown | 0 | 0 | 0 | met | | | |
-| efficiency | efficiency_typical, efficiency | 49.7 % (VOUT 910 mV) | 17.7 % (141 mV) | 43.2 % (997 mV) | open | 7 us, about 70 periods | 13.1 | 2423 |
-| regulation | vout_light | 1059.9 mV | 1021.9 mV | 1156.4 mV | open | 11 us, 1 to 35 MHz | 5.3 | 1043 |
-| regulation | vout_heavy | 990.2 mV | 608.5 mV | 984.1 mV | open | | | |
-| regulation | undershoot | 80.3 mV | 459.5 mV | 204.2 mV | open | | | |
-| quiescent | quiescent | 13.0 uA | | | met | 30 us near the VCO floor | 1.5 | 1043 |
-| test_ratio | ratio_1_7 | 9.4 mV | not settled (-17.6, -13.9) | 17.0 mV | open | 12 us, 120 periods at 10 MHz | 6.3 | 1044 |
-| test_ratio | ratio_1_2 | -2.3 mV | not settled (-3.0, -14.3) | -2.0 mV | open | | | |
-| test_ratio | ratio_3_5 | -1.0 mV | not settled (19.1, 4.9) | 0.0 mV | open | | | |
-| test_ratio | ratio_2_3 | 0.6 mV | 2.2 mV | 7.5 mV | met | | | |
-| test_ratio | ratio_6_7 | -6.1 mV | not settled (18.4, -8.9) | -21.1 mV | open | | | |
-| setpoint | vout_mismatch (20 samples) | 988.8 to 1012.5 mV | | | met | DC search | 0.3 | 106 |
-| test_path | test_path, test_path_mismatch (30 samples) | 1.4 to 20.4 mV over samples | | | met | DC sweeps | 0.3 | 75 |
+| efficiency | efficiency_typical, efficiency | 39.3 % (VOUT 929 mV) | 19.6 % (173 mV) | 31.8 % (1019 mV) | open | 7 us, about 70 periods | 15.7 | 2406 |
+| regulation | vout_light | 1056.3 mV | 1044.2 mV | 1127.8 mV | open | 11 us, 1 to 35 MHz | 3.9 | 1024 |
+| regulation | vout_heavy | 1001.4 mV | 1020.7 mV | 1007.5 mV | met | | | |
+| regulation | undershoot | 168.3 mV | 164.3 mV | 217.9 mV | open | | | |
+| quiescent | quiescent | 13.7 uA | | | met | 30 us near the VCO floor | 2.1 | 1024 |
+| test_ratio | ratio_1_7 | 10.2 mV | 8.6 mV | 16.5 mV | met | 12 us, 120 periods at 10 MHz | 10.3 | 1024 |
+| test_ratio | ratio_1_2 | -2.3 mV | -1.8 mV | -1.9 mV | met | | | |
+| test_ratio | ratio_3_5 | -1.4 mV | -0.3 mV | 0.6 mV | met | | | |
+| test_ratio | ratio_2_3 | 0.4 mV | 0.7 mV | 8.2 mV | met | | | |
+| test_ratio | ratio_6_7 | -8.6 mV | -5.7 mV | -23.2 mV | open | | | |
+| setpoint | vout_mismatch (20 samples) | 980.3 to 1018.8 mV | | | met | DC search | 0.8 | 119 |
+| test_path | test_path | 1.8 mV | 3.7 mV | 2.5 mV | met | DC sweeps | 0.3 | 76 |
+| test_path | test_path_mismatch (30 samples) | 1.7 to 25.3 mV, 1 sample above 25 mV | | | open | | | |
 | buffer_loop | buffer_pm | 68.1 to 84.5 deg over the corners and nodes | | | met | AC | < 0.1 | 16 |
-| ea_loop | ea_pm | 110.7 to 111.7 deg over the corners | | | met | AC | 0.5 | 133 |
-| bias_startup | bias_startup | 1.000 | 1.000 | 1.000 | met | 10 us and 1 ms ramps | 0.2 | 96 |
-| idle_wells | idle_vneg, idle_vpos | below 0.03 mV at every corner | | | met | DC | 0.2 | 1476 |
-| droop_trip | droop_trip, droop_trip_mismatch (20 samples) | 951.3 to 966.6 mV over corners and samples | | | met | 26 us ramp | 0.6 | 100 |
-| por | por_release, por_delay | 1.304 V, 0.83 us (1 us ramp) | 1.157 V, 1.03 us | 1.434 V, 0.69 us | met | 1 us and 1 ms ramps | 0.3 | 58 |
-| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | 187 clocks at 25 MHz | 13.6 | 1562 |
-| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | 187 clocks | 0.3 | 191 |
+| ea_loop | ea_pm | 110.6 to 111.6 deg over the corners | | | met | AC | 1.0 | 146 |
+| bias_startup | bias_startup | 1.000 | 1.000 | 1.000 | met | 10 us and 1 ms ramps | 0.4 | 109 |
+| idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | DC | 0.2 | 1412 |
+| droop_trip | droop_trip, droop_trip_mismatch (20 samples) | 948.7 to 968.1 mV over corners and samples | | | met | 26 us ramp | 1.0 | 113 |
+| por | por_release, por_delay | 1.304 V, 0.83 us (1 us ramp) | 1.155 V, 1.54 us | 1.434 V, 0.69 us | met | 1 us and 1 ms ramps | 0.5 | 57 |
+| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | 187 clocks at 25 MHz | 17.3 | 1564 |
+| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | 187 clocks | 0.6 | 191 |
 | logic_reset | logic_reset | 0 unknown | | | met | Icarus | | |
 
-The model rows (model_ratios, loop_pm, model_agreement, ripple_stretch), the sequencer's own bench and flow rows, and the stretch efficiency row have no bench yet. Everything open is listed in signoff/pending.
+The model rows (model_ratios, loop_pm, model_agreement, ripple_stretch) and the sequencer's own bench and flow rows have no bench yet. The stretch efficiency row reads 39.3 % at typical against its 75 %. Everything open is listed in signoff/pending.
 
-Expansion before the first time step was 24 s for the test-ratio deck (a profiling run at typical with `rusage all`), about 12 s for the function deck, and 5 s for the transistor-level logic bench. The function deck holds 1,473 kit device instances. The efficiency deck, which keeps the logic as cell transistors, holds the logic's 2,493 cell transistors in addition and peaked at 2.4 GB. The plan's CPU budgets at the worst corner are function 12, efficiency 10, regulation 8, quiescent 5 and test_ratio 4 minutes per ratio, and each loop, start-up or logic bench 2. Function, efficiency, test_ratio and the transistor-level logic bench are over them.
-
-## Pins
-
-| pin | direction | function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| VOUT | out | 1.0 V, 2 nF external decoupling |
-| VREF | in | 0.5 V reference, high impedance |
-| RATIO5..RATIO0 | in | p[2:0], q[2:0] |
-| TEST_EN | in | test mode, clock from CLK_TEST |
-| RST_N | in | sequencer reset only, may be tied low |
-| CLK_TEST | in | 10 MHz test clock, held static in normal operation |
-| TEST_OUT | out | buffered test node, 10 pF and 1 MOhm load |
-| RATIO_ERR | out | invalid code (p = 0, p >= q or q < 2) |
-
-In test mode with the pins at code 0 the sequencer steps through the seventeen ratios in ascending order and, within each, through the taps VOUT, OUT1, NM and VCTRL. With a valid code on the pins it holds that ratio and steps only the taps. Every tap is held for 512 CLK_TEST periods (51.2 us at 10 MHz), and TEST_OUT is sampled in the last 32 periods of each tap.
+Expansion before the first time step was 24 s for the test-ratio deck (a profiling run at typical with `rusage all`, before the overshoot comparator was added), about 12 s for the function deck, and 5 s for the transistor-level logic bench. The function deck held 1,473 kit device instances when counted; the overshoot comparator and its tap add 19 more. The efficiency deck, which keeps the logic as cell transistors, holds the logic's 2,493 cell transistors in addition and peaked at 2.4 GB. The plan's CPU budgets at the worst corner are function 12, efficiency 10, regulation 8, quiescent 5 and test_ratio 4 minutes per ratio, and each loop, start-up or logic bench 2. Function, efficiency, test_ratio and the transistor-level logic bench are over them. In a calibration run of the commit before (2a261df) with less contention, the worst runs took 13.0 (function), 10.8 (efficiency), 5.5 per ratio with 5 us phases (test_ratio) and 11.7 (logic_gates) CPU minutes.
 
 ## Simulation of the whole converter
 
