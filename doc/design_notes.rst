@@ -97,7 +97,7 @@ The 0.35 um lvt pmos leaks 48 uA at 1.98 V and 125 C at the fast corner, and 1/7
 
 NX at 1/7 at the slow corner
 ----------------------------
-With the wider HV switches, 1/7 at ss_1v62_m40c read -19.7 mV from above and -24.9 mV from below and printed no figure, with NX at +197 mV and VNEG at +248 mV instead of about -0.2 V. The VNEG..VDD level shifters have g5v0d10v5 pmos pull-ups, weak at 1.62 V and -40 C, and with the three times larger drivers of the nmos top-plate switches they flipped slowly; their crowbar current ran into VNEG and through the well tie into NX. With the nmos-side drivers back at their first size and the shifter pull-ups at 4 um, NX reads -187 mV and 1/7 settles at 8.6 mV at the slow corner, 10.4 mV at typical and 16.5 mV at the fast corner (test_ratio runs, schematic).
+With the wider HV switches, 1/7 at ss_1v62_m40c read -19.7 mV from above and -24.9 mV from below and printed no figure, with NX at +197 mV and VNEG at +248 mV instead of about -0.2 V. The VNEG..VDD level shifters have g5v0d10v5 pmos pull-ups, weak at 1.62 V and -40 C, and they also drove the three times larger drivers of the nmos top-plate switches. The likely path, read from the fix and not measured directly, is their crowbar current while flipping slowly, into VNEG and through the well tie into NX. With the nmos-side drivers back at their first size and the shifter pull-ups at 4 um, NX reads -187 mV and 1/7 settles at 8.6 mV at the slow corner, 10.4 mV at typical and 16.5 mV at the fast corner (test_ratio runs, schematic).
 
 Leakage into ASSIST at the fast corner
 --------------------------------------
