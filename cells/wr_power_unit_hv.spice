@@ -9,7 +9,9 @@ CWT TOP VSS 30f
 
 * top plate switches, g5v0d10v5
 * the pmos is three times the 40 um that gave 1.45 kohm at a 1.4 V node slow and cold, which
-* left 6/7 unsettled after 5 us there; drivers are scaled with the switches
+* left 6/7 unsettled after 5 us there; its drivers are scaled with it, while the nmos drivers keep
+* their first size, because three times larger ones loaded the VNEG level shifters and left NX
+* positive at 1/7 at the slow corner
 * the top plate reaches NX (-VOUT or 2 VDD - VOUT), so the nmos sits in deep n-well on VNEG
 * and the pmos n-well is VPOS; low mode uses the nmos, high mode the pmos
 XNT1 TOP NT1 T1 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
