@@ -25,6 +25,8 @@ wensley-rail efficiency at 3/5 and 500 uA
 
 .param p = 3
 .param q = 5
+.csparam p = {p}
+.csparam q = {q}
 .param vout_start = 1.0
 .param vctrl_start = 0.8
 .param settle = 4u
@@ -167,6 +169,8 @@ echo "hp_xl = $&level_hp_xl" >> logic_levels.txt
 echo "ratio_err = $&level_ratio_err" >> logic_levels.txt
 echo "tap0 = $&level_tap0" >> logic_levels.txt
 echo "tap1 = $&level_tap1" >> logic_levels.txt
+* code on the pins, for the comparison with the decoding
+echo "$&p $&q" > logic_code.txt
 rusage totcputime
 .endc
 .end

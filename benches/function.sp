@@ -27,6 +27,8 @@ wensley-rail start-up from a supply ramp into 4 kOhm and 2 nF
 * ratio by supply, 2/3 below 1.78 V
 .param p = {vdd < 1.78 ? 2 : 3}
 .param q = {vdd < 1.78 ? 3 : 5}
+.csparam p = {p}
+.csparam q = {q}
 .param ramp = 10u
 .param tstop = 24u
 .csparam tstop = {tstop}
@@ -98,6 +100,8 @@ eprvcd xdut.xlogic.en_s2_d xdut.xlogic.en_s1_d xdut.xlogic.en_nm_d xdut.xlogic.e
 + xdut.xlogic.hn_vout_d xdut.xlogic.hp_vout_d xdut.xlogic.hn_out1_d xdut.xlogic.hp_out1_d xdut.xlogic.hn_nm_d
 + xdut.xlogic.hp_nm_d xdut.xlogic.hn_x2_d xdut.xlogic.hp_x2_d xdut.xlogic.hn_x1_d xdut.xlogic.hp_x1_d
 + xdut.xlogic.hn_xl_d xdut.xlogic.hp_xl_d xdut.xlogic.ratio_err_d xdut.xlogic.tap0_d xdut.xlogic.tap1_d > logic.vcd
+* code on the pins, for the comparison with the decoding
+echo "$&p $&q" > logic_code.txt
 rusage totcputime
 .endc
 .end

@@ -26,6 +26,8 @@ wensley-rail regulation, 50 uA then a step to 500 uA
 * ratio by supply, 2/3 below 1.78 V
 .param p = {vdd < 1.78 ? 2 : 3}
 .param q = {vdd < 1.78 ? 3 : 5}
+.csparam p = {p}
+.csparam q = {q}
 .param vout_start = 1.0
 .param vctrl_start = 0.62
 .param load_on = 1u
@@ -104,6 +106,8 @@ echo "vctrl_settle_us = $&vctrl_settle_us"
 
 * logic outputs for the unknown count
 eprvcd xdut.xlogic.en_s2_d xdut.xlogic.en_s1_d xdut.xlogic.en_nm_d xdut.xlogic.en_sx_d xdut.xlogic.en_nx_d xdut.xlogic.x2_vdd_d xdut.xlogic.x2_vss_d xdut.xlogic.x2_nm_d xdut.xlogic.x1_vdd_d xdut.xlogic.x1_vss_d xdut.xlogic.x1_nm_d xdut.xlogic.xl_vdd_d xdut.xlogic.xl_vss_d xdut.xlogic.xl_nm_d xdut.xlogic.xm_vdd_d xdut.xlogic.xm_vss_d xdut.xlogic.byp_d xdut.xlogic.mode_d xdut.xlogic.wneg_nx_d xdut.xlogic.wpos_nx_d xdut.xlogic.hn_vout_d xdut.xlogic.hp_vout_d xdut.xlogic.hn_out1_d xdut.xlogic.hp_out1_d xdut.xlogic.hn_nm_d xdut.xlogic.hp_nm_d xdut.xlogic.hn_x2_d xdut.xlogic.hp_x2_d xdut.xlogic.hn_x1_d xdut.xlogic.hp_x1_d xdut.xlogic.hn_xl_d xdut.xlogic.hp_xl_d xdut.xlogic.ratio_err_d xdut.xlogic.tap0_d xdut.xlogic.tap1_d > logic.vcd
+* code on the pins, for the comparison with the decoding
+echo "$&p $&q" > logic_code.txt
 rusage totcputime
 .endc
 .end

@@ -1,9 +1,10 @@
 .subckt wr_power_unit_hv T1 B1 T2 B2 GT1N GT1P GB1N GB1P GT2N GT2P GB2N GB2P VDD VSS VNEG VPOS
 
-* flying capacitor, 30 pF, met3 bottom plate on the B side
+* flying capacitor, 60 pF: met4 is the shared top plate, met3 and met5 join on the B side
 XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+XC2 TOP BOT sky130_fd_pr__cap_mim_m3_2 w=122.5 l=122.5
 
-* wire load: 0.9 % of the capacitor on the met3 plate, 30 fF on each plate
+* wire load: 0.9 % of the lower capacitor on the met3 plate, 30 fF on each plate
 CWB BOT VSS 270f
 CWT TOP VSS 30f
 
