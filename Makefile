@@ -7,7 +7,7 @@ DECODER := build/rtl/wr_decoder.spice
 COSIM := build/rtl/wr_decoder_cosim.spice
 TABLE := build/rtl/wr_decoder_table.txt
 
-.PHONY: all build decoder startup check test-decoder test-figures signoff clean
+.PHONY: all build decoder startup check test-decoder test-figures signoff crossings clean
 
 all: build
 
@@ -50,6 +50,10 @@ signoff: build
 check: test-decoder test-figures signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings, outside CI; figures in build/crossings
+crossings: build
+	sh scripts/crossings.sh build/crossings
 
 clean:
 	rm -rf build
