@@ -64,8 +64,9 @@ grep -q '^\.temp ' "$folder/$name.sp" || sed -i "1a .temp $temp" "$folder/$name.
 # the kit needs its own ngspice settings for nf
 printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > "$folder/.spiceinit"
 cd "$folder"
+# a run that has not ended after 20 CPU minutes is stuck in its operating point
 status=0
-ngspice -b "$name.sp" > "$name.log" 2>&1 || status=$?
+(ulimit -t 1200; ngspice -b "$name.sp" > "$name.log" 2>&1) || status=$?
 if [ $status -ne 0 ] || grep -qi '^error\|simulation(s) aborted' "$name.log"; then
   echo "$name: ngspice failed, see $folder/$name.log" >&2
   exit 1
