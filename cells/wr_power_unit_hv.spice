@@ -1,11 +1,12 @@
 .subckt wr_power_unit_hv T1 B1 T2 B2 GT1N GT1P GB1N GB1P GT2N GT2P GB2N GB2P VDD VSS VNEG VPOS
 
-* flying capacitor, 60 pF: met4 is the shared top plate, met3 and met5 join on the B side
-XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
-XC2 TOP BOT sky130_fd_pr__cap_mim_m3_2 w=122.5 l=122.5
+* flying capacitor, 120 pF as in the main unit: met4 is the shared top plate, met3 and met5 join on the B side
+* at 60 pF, with the bottom switches at half their present width, 6/7 read -15.3 mV at the fast corner
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+XC2 TOP BOT sky130_fd_pr__cap_mim_m3_2 w=173 l=173
 
 * wire load: 0.9 % of the lower capacitor on the met3 plate, 30 fF on each plate
-CWB BOT VSS 270f
+CWB BOT VSS 540f
 CWT TOP VSS 30f
 
 * top plate switches, g5v0d10v5
@@ -20,11 +21,11 @@ XPT1 TOP PT1 T1 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=2
 XNT2 TOP NT2 T2 VNEG sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 XPT2 TOP PT2 T2 VPOS sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
-* bottom plate switches, in range, lvt as in the main unit
-XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* bottom plate switches, in range, lvt and sized as in the main unit
+XNB1 BOT NB1 B1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPB1 BOT PB1 B1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XNB2 BOT NB2 B2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XPB2 BOT PB2 B2 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * final drivers of the top plate switches in the VNEG..VDD and VSS..VPOS domains
 XDNT1n NT1 GT1N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
