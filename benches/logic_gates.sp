@@ -131,6 +131,9 @@ XW_tap1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
 * RATIO_ERR leaves the chip, 2 pF of pad and board
 XW_ratio_err ratio_err vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
+* KLU and the whole-converter tolerances took half the CPU of the defaults on a 1.5 us run at the slow corner
+.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
+
 .control
 set num_threads=1
 set wr_vecnames
