@@ -10,8 +10,8 @@ wensley-rail test mode ratio, open loop at 10 MHz, settled from above and from b
 .param target = {p/q*vdd}
 .param vout_start = {target + 0.04}
 .param vctrl_start = 0.9
-.param pulse_time = 6u
-.param stop_time = 12u
+.param pulse_time = 5u
+.param stop_time = 10u
 .param window = 1u
 .csparam pulse_time = {pulse_time}
 .csparam stop_time = {stop_time}
