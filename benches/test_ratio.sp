@@ -10,8 +10,8 @@ wensley-rail test mode ratio, open loop at 10 MHz, settled from above and from b
 .param target = {p/q*vdd}
 .param vout_start = {target + 0.04}
 .param vctrl_start = 0.9
-.param pulse_time = 6u
-.param stop_time = 12u
+.param pulse_time = 5u
+.param stop_time = 10u
 .param window = 1u
 .csparam pulse_time = {pulse_time}
 .csparam stop_time = {stop_time}
@@ -65,8 +65,9 @@ XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
 
 .control
 set num_threads=1
-* the logic's bridges are xspice devices, for which ngspice cuts trtol to 1 over the whole circuit
-set xtrtol=7
+* the logic's bridges are xspice devices, for which ngspice cuts trtol to 1 over the whole circuit;
+* 15 took a third less CPU than 7 at the slow corner and moved the settled errors by 0.02 mV
+set xtrtol=15
 save vout vdd_pin xdut.xcore.nx xdut.xcore.vneg xdut.xcore.vpos
 tran 2n $&stop_time
 
