@@ -109,3 +109,17 @@ Settling time of the test ratios
 --------------------------------
 After the changes above, 6/7 at the slow corner ended 2.05 mV apart (-4.0 and -6.1 mV) after 5 us phases. Each phase is now 6 us, and the run reads -5.7 mV. Every test-ratio run costs about a fifth more.
 
+
+NX and the HV units at the fast corner
+--------------------------------------
+With the stacked MIM in every unit, 6/7 at ff_1v98_125c read -15.3 mV, with NX at 2.198 V against 2.263 V. An array deck with VOUT held at 6/7 of VDD drew 50 uA from NX into VPOS with the clock running and 17 nA with it stopped, so leakage is not the cause. Each top-plate pmos driver takes about 6 uA from VPOS at 10 MHz and each VSS..VPOS shifter about 1.4 uA, and on every edge the eight gates pull the 3 pF VPOS reservoir down to about 1.93 V, which the tie refills from NX. With VPOS fed from a bench source 6/7 still read -10.1 mV, so most of the error is the output resistance of the HV path rather than its load. Reservoirs of 20 pF on VPOS and VNEG gave -16.0 mV, and doubling only the HV capacitor or only its bottom switches gave -11.7 and -12.9 mV.
+
+The HV unit therefore takes the main unit's 120 pF and its lvt bottom switches. 6/7 then reads -3.5, -3.5 and -7.7 mV and 1/7 reads 2.2, 2.2 and 4.3 mV at tt, ss and ff (test_ratio runs, schematic). The MIM area grows from about 0.30 to 0.36 mm2, and the wider bottom switches of the idle HV units hang on VOUT and OUT1 in normal operation, so they count in the leakage at 125 C.
+
+High-mode start from NX at 0 V
+------------------------------
+The included initial state presets NX only for the codes whose rails it decodes (1/7 and 6/7). At 5/7 the run starts in high mode with NX at 0 V and locks with NX at 1.12 V and VPOS at 0.88 V, because VPOS follows NX through the static tie, stays below VDD, and the top-plate pmos switches never turn off. Presetting NX to VDD until EN_NX rises did not break the lock. From a corrected initial state 5/7 settles at about +44 mV at the slow corner with the 60 pF HV unit, because the S2X switch to VOUT has only about 1.16 V of gate drive at -40 C. A bootstrapped gate for that switch and a start sequence that holds WPOS_NX low until NX is above VDD are not built. The low-mode start from NX at 0 V (2/7 at the slow corner) settles at +2.2 mV.
+
+Tolerances of the long benches
+------------------------------
+The test-ratio deck runs at ``xtrtol=15``. At the slow corner 6/7 took 177 s instead of 264 s and the two settled errors moved by 0.02 mV or less. With the larger HV units the phases are 5 us, and the largest gap between the two settled errors is 0.60 mV (2/7 at the slow corner). The transistor-level logic bench takes KLU and the whole-converter tolerances, which cut a 1.5 us run at the slow corner from 114 to 58 s, with the 2 ns maximum step and all twenty codes kept.
