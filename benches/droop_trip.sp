@@ -41,7 +41,12 @@ XMBUF ib_buf ib_buf vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1
 set num_threads=1
 save vout boost
 tran 5n $&ramp_stop
+let trip_v = -1
 meas tran trip_v find v(vout) when v(boost)=$&half_vdd rise=1 from=$&ramp_start
+if trip_v < 0
+  echo "droop_trip: the comparator did not trip on the ramp"
+  quit 1
+end
 let trip_mv = 1000*trip_v
 echo "trip_mv = $&trip_mv"
 rusage totcputime
