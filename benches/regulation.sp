@@ -28,13 +28,22 @@ wensley-rail regulation, 50 uA then a step to 500 uA
 .param q = {vdd < 1.78 ? 3 : 5}
 .csparam p = {p}
 .csparam q = {q}
+
+* 50 uA operating point of each corner, from the settled light-load window of an earlier run
 .param vout_start = 1.0
-.param vctrl_start = 0.62
-.param load_on = 1u
-.param step_time = 5u
-.param stop_time = 11u
-.csparam step_time = {step_time}
+.param vctrl_start = {vdd < 1.7 ? 0.62 : vdd < 1.9 ? 0.555 : 0.43}
+
+* times after the array is enabled
+* the fast corner switches near 180 kHz at 50 uA, so its light window is longer to hold two periods
+.param light_span = {vdd > 1.9 ? 14u : 6u}
+.param step_after = {8u + light_span}
+.param heavy_span = 4u
+.param stop_time = {vdd > 1.9 ? 80u : 50u}
+.csparam light_span = {light_span}
+.csparam step_after = {step_after}
+.csparam heavy_span = {heavy_span}
 .csparam stop_time = {stop_time}
+.csparam half_vdd = {vdd/2}
 
 * supply through the package
 VSUPPLY supply 0 {vdd}
@@ -42,9 +51,14 @@ RSUPPLY supply vdd 0.2
 LSUPPLY vdd vdd_pin 1n
 CDECOUPLE vdd_pin 0 10n
 
-* 50 uA, then 500 uA with 10 ns edges
-* the load comes on once the power-on reset and the break-before-make sequence have enabled the array
-ILOAD vout vss pwl(0 0 {load_on} 0 {load_on + 10n} 50u {step_time} 50u {step_time + 10n} 500u)
+* 50 uA from the moment the roles are enabled, then 500 uA with 10 ns edges
+* The select registers run on the vco, so the roles come on about seven clocks after the power-on
+* reset, 18 us at 420 kHz and 42 us at 180 kHz. A timer started by EN_S2 places the load and its step
+* on the array's own time instead of a guessed one.
+BTIMER 0 timer I = v(xdut.en_s2) > {vdd/2} ? 1u : 0
+CTIMER timer 0 1p
+RTIMER timer 0 1g
+BLOAD vout vss I = v(xdut.en_s2) > {vdd/2} ? 50u + 450u*min(max((v(timer) - 1e6*{step_after})/10m, 0), 1) : 0
 CLOAD vout vss 2n
 
 VGND vss 0 0
@@ -85,24 +99,96 @@ XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
 set num_threads=1
 * the logic's bridges are xspice devices, for which ngspice cuts trtol to 1 over the whole circuit
 set xtrtol=7
-save vout vdd_pin xdut.xcore.vctrl xdut.xcore.boost
-tran 2n $&stop_time
-let light_start = $&step_time - 2u
-let heavy_start = $&stop_time - 2u
-meas tran mean_light avg v(vout) from=$&light_start to=$&step_time
-meas tran mean_heavy avg v(vout) from=$&heavy_start to=$&stop_time
+save vout xdut.en_s2 xdut.clk xdut.xcore.vctrl xdut.xcore.boost xdut.xcore.xovr.tripped
+tran 10n $&stop_time
+
+* array enable and load step
+let enabled = -1
+meas tran enabled when v(xdut.en_s2)=$&half_vdd rise=1
+if enabled < 0
+  echo "regulation: the roles were never enabled"
+  quit 1
+end
+let step_time = enabled + $&step_after
+if step_time + 6u > $&stop_time
+  echo "regulation: the array was enabled too late for the step and the heavy window"
+  quit 1
+end
+let enabled_us = 1e6*enabled
+echo "roles enabled at $&enabled_us us"
+
+* whole switching periods in each window, split in two halves for the drift
+foreach load light heavy
+  if $load = light
+    let window_end = step_time
+    let window_start = step_time - $&light_span
+  else
+    let window_end = $&stop_time
+    let window_start = window_end - $&heavy_span
+  end
+  let window_middle = (window_start + window_end)/2
+  let first_edge = -1
+  let middle_edge = -1
+  let last_edge = -1
+  meas tran first_edge when v(xdut.clk)=$&half_vdd rise=1 from=$&window_start to=$&window_end
+  meas tran middle_edge when v(xdut.clk)=$&half_vdd rise=1 from=$&window_middle to=$&window_end
+  meas tran last_edge when v(xdut.clk)=$&half_vdd rise=last from=$&window_start to=$&window_end
+  if first_edge < 0 or middle_edge <= first_edge or last_edge <= middle_edge
+    echo "regulation: fewer than two clock periods in the $load window"
+    quit 1
+  end
+  let vout_first = -1
+  let vout_second = -1
+  let vctrl_first = -1
+  let vctrl_second = -1
+  meas tran vout_first avg v(vout) from=$&first_edge to=$&middle_edge
+  meas tran vout_second avg v(vout) from=$&middle_edge to=$&last_edge
+  meas tran vctrl_first avg v(xdut.xcore.vctrl) from=$&first_edge to=$&middle_edge
+  meas tran vctrl_second avg v(xdut.xcore.vctrl) from=$&middle_edge to=$&last_edge
+  if vout_first < 0 or vout_second < 0 or vctrl_first < 0 or vctrl_second < 0
+    echo "regulation: no mean in the $load window"
+    quit 1
+  end
+  let vout_mean = (vout_first*(middle_edge - first_edge) + vout_second*(last_edge - middle_edge))/(last_edge - first_edge)
+  let vout_drift = 1000*(vout_second - vout_first)
+  let vctrl_drift = 1000*(vctrl_second - vctrl_first)
+
+  * comparator trips inside the window, which must be none once settled
+  let points = length(time)
+  let inside = (time[1,points-1] ge first_edge)*(time[1,points-1] le last_edge)
+  let boost_high = v(xdut.xcore.boost) gt $&half_vdd
+  let over_high = v(xdut.xcore.xovr.tripped) gt $&half_vdd
+  let boost_trips = mean(inside*((boost_high[1,points-1] - boost_high[0,points-2]) gt 0.5))*(points-1)
+  let over_trips = mean(inside*((over_high[1,points-1] - over_high[0,points-2]) gt 0.5))*(points-1)
+  let clock_high = v(xdut.clk) gt $&half_vdd
+  let clock_edges = mean(inside*((clock_high[1,points-1] - clock_high[0,points-2]) gt 0.5))*(points-1)
+  let clock_mhz = 1e-6*clock_edges/(last_edge - first_edge)
+  if $load = light
+    let mean_light = vout_mean
+    let vout_50ua_mv = 1000*vout_mean
+    echo "vout_50ua_mv = $&vout_50ua_mv"
+  else
+    let vout_500ua_mv = 1000*vout_mean
+    echo "vout_500ua_mv = $&vout_500ua_mv"
+  end
+  echo "$load window: $&first_edge to $&last_edge s, vout drift $&vout_drift mV, vctrl drift $&vctrl_drift mV"
+  echo "{$load}_vout_drift_mv = $&vout_drift"
+  echo "{$load}_vctrl_drift_mv = $&vctrl_drift"
+  echo "{$load}_vctrl_v = $&vctrl_second"
+  echo "{$load}_clock_mhz = $&clock_mhz"
+  echo "{$load}_boost_trips = $&boost_trips"
+  echo "{$load}_over_trips = $&over_trips"
+end
+
+* undershoot below the settled light-load mean
+let lowest = -1
 meas tran lowest min v(vout) from=$&step_time to=$&stop_time
-meas tran vctrl_final avg v(xdut.xcore.vctrl) from=$&heavy_start to=$&stop_time
-let vctrl_band = vctrl_final - 0.02
-meas tran vctrl_reached when v(xdut.xcore.vctrl)=$&vctrl_band rise=last
-let vout_50ua_mv = 1000*mean_light
-let vout_500ua_mv = 1000*mean_heavy
+if lowest < 0
+  echo "regulation: no minimum after the step"
+  quit 1
+end
 let undershoot_mv = 1000*(mean_light - lowest)
-let vctrl_settle_us = 1e6*(vctrl_reached - $&step_time)
-echo "vout_50ua_mv = $&vout_50ua_mv"
-echo "vout_500ua_mv = $&vout_500ua_mv"
 echo "undershoot_mv = $&undershoot_mv"
-echo "vctrl_settle_us = $&vctrl_settle_us"
 
 * logic outputs for the unknown count
 eprvcd xdut.xlogic.en_s2_d xdut.xlogic.en_s1_d xdut.xlogic.en_nm_d xdut.xlogic.en_sx_d xdut.xlogic.en_nx_d xdut.xlogic.x2_vdd_d xdut.xlogic.x2_vss_d xdut.xlogic.x2_nm_d xdut.xlogic.x1_vdd_d xdut.xlogic.x1_vss_d xdut.xlogic.x1_nm_d xdut.xlogic.xl_vdd_d xdut.xlogic.xl_vss_d xdut.xlogic.xl_nm_d xdut.xlogic.xm_vdd_d xdut.xlogic.xm_vss_d xdut.xlogic.byp_d xdut.xlogic.mode_d xdut.xlogic.wneg_nx_d xdut.xlogic.wpos_nx_d xdut.xlogic.hn_vout_d xdut.xlogic.hp_vout_d xdut.xlogic.hn_out1_d xdut.xlogic.hp_out1_d xdut.xlogic.hn_nm_d xdut.xlogic.hp_nm_d xdut.xlogic.hn_x2_d xdut.xlogic.hp_x2_d xdut.xlogic.hn_x1_d xdut.xlogic.hp_x1_d xdut.xlogic.hn_xl_d xdut.xlogic.hp_xl_d xdut.xlogic.ratio_err_d xdut.xlogic.tap0_d xdut.xlogic.tap1_d > logic.vcd
