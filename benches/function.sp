@@ -32,6 +32,7 @@ wensley-rail start-up from a supply ramp into 4 kOhm and 2 nF
 .param ramp = 10u
 .param tstop = 24u
 .csparam tstop = {tstop}
+.csparam vdd = {vdd}
 
 * supply, 10 us ramp through the package
 VSUPPLY supply 0 pwl(0 0 {ramp} {vdd})
@@ -81,18 +82,52 @@ set num_threads=1
 * the logic's bridges are xspice devices, for which ngspice cuts trtol to 1 over the whole circuit
 * and takes several times the steps on every clock edge, so the analog default is set back
 set xtrtol=7
-save vout vdd_pin xdut.xcore.vctrl xdut.xcore.boost xdut.por_n
+save vout vdd_pin xdut.clk xdut.xcore.vctrl xdut.xcore.boost xdut.xcore.xovr.tripped xdut.por_n
 tran 2n $&tstop uic
+
+* last whole switching periods, split in two halves for the drift
 let window_end = $&tstop
-let window_start = window_end - 2u
-let vout_final = -1
-meas tran vout_final avg v(vout) from=$&window_start to=$&window_end
-if vout_final < 0
-  echo "function: no mean of vout"
+let window_start = window_end - 3u
+let window_middle = window_end - 1.5u
+let half_vdd = $&vdd/2
+let first_edge = -1
+let middle_edge = -1
+let last_edge = -1
+meas tran first_edge when v(xdut.clk)=half_vdd rise=1 from=$&window_start to=$&window_end
+meas tran middle_edge when v(xdut.clk)=half_vdd rise=1 from=$&window_middle to=$&window_end
+meas tran last_edge when v(xdut.clk)=half_vdd rise=last from=$&window_start to=$&window_end
+if first_edge < 0 or middle_edge <= first_edge or last_edge <= middle_edge
+  echo "function: fewer than two clock periods in the window"
   quit 1
 end
-let vout_mv = 1000*vout_final
+let vout_first = -1
+let vout_second = -1
+let vctrl_first = -1
+let vctrl_second = -1
+meas tran vout_first avg v(vout) from=$&first_edge to=$&middle_edge
+meas tran vout_second avg v(vout) from=$&middle_edge to=$&last_edge
+meas tran vctrl_first avg v(xdut.xcore.vctrl) from=$&first_edge to=$&middle_edge
+meas tran vctrl_second avg v(xdut.xcore.vctrl) from=$&middle_edge to=$&last_edge
+if vout_first < 0 or vout_second < 0 or vctrl_first < 0 or vctrl_second < 0
+  echo "function: no mean of vout or vctrl"
+  quit 1
+end
+let vout_mv = 1000*(vout_first*(middle_edge - first_edge) + vout_second*(last_edge - middle_edge))/(last_edge - first_edge)
+let vout_drift_mv = 1000*(vout_second - vout_first)
+let vctrl_drift_mv = 1000*(vctrl_second - vctrl_first)
 echo "vout_mv = $&vout_mv"
+echo "vout_drift_mv = $&vout_drift_mv"
+echo "vctrl_drift_mv = $&vctrl_drift_mv"
+
+* comparator trips inside the window
+let points = length(time)
+let inside = (time[1,points-1] ge first_edge)*(time[1,points-1] le last_edge)
+let boost_high = v(xdut.xcore.boost) gt half_vdd
+let over_high = v(xdut.xcore.xovr.tripped) gt half_vdd
+let boost_trips = mean(inside*((boost_high[1,points-1] - boost_high[0,points-2]) gt 0.5))*(points-1)
+let over_trips = mean(inside*((over_high[1,points-1] - over_high[0,points-2]) gt 0.5))*(points-1)
+echo "boost_trips = $&boost_trips"
+echo "over_trips = $&over_trips"
 eprvcd xdut.xlogic.en_s2_d xdut.xlogic.en_s1_d xdut.xlogic.en_nm_d xdut.xlogic.en_sx_d xdut.xlogic.en_nx_d
 + xdut.xlogic.x2_vdd_d xdut.xlogic.x2_vss_d xdut.xlogic.x2_nm_d xdut.xlogic.x1_vdd_d xdut.xlogic.x1_vss_d
 + xdut.xlogic.x1_nm_d xdut.xlogic.xl_vdd_d xdut.xlogic.xl_vss_d xdut.xlogic.xl_nm_d xdut.xlogic.xm_vdd_d

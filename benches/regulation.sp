@@ -30,15 +30,18 @@ wensley-rail regulation, 50 uA then a step to 500 uA
 .csparam q = {q}
 
 * 50 uA operating point of each corner, from the settled light-load window of an earlier run
-.param vout_start = 1.0
-.param vctrl_start = {vdd < 1.7 ? 0.62 : vdd < 1.9 ? 0.555 : 0.43}
+* The fast corner leaks about 3 uA into VOUT at 125 C while the array waits for its enable, so VOUT
+* starts 25 mV low there and reaches the set point near the enable instead of the overshoot trip.
+.param vout_start = {vdd > 1.9 ? 0.975 : 1.0}
+.param vctrl_start = {vdd < 1.7 ? 0.61 : vdd < 1.9 ? 0.55 : 0.44}
 
 * times after the array is enabled
-* the fast corner switches near 180 kHz at 50 uA, so its light window is longer to hold two periods
-.param light_span = {vdd > 1.9 ? 14u : 6u}
-.param step_after = {8u + light_span}
+* the light-load loop settles with a time constant near 20 us, and the light window holds at least
+* three periods, which at the fast corner is 24 us
+.param light_span = {vdd > 1.9 ? 24u : 12u}
+.param step_after = {40u + light_span}
 .param heavy_span = 4u
-.param stop_time = {vdd > 1.9 ? 80u : 50u}
+.param stop_time = {vdd > 1.9 ? 130u : 90u}
 .csparam light_span = {light_span}
 .csparam step_after = {step_after}
 .csparam heavy_span = {heavy_span}
@@ -118,11 +121,13 @@ let enabled_us = 1e6*enabled
 echo "roles enabled at $&enabled_us us"
 
 * whole switching periods in each window, split in two halves for the drift
-foreach load light heavy
-  if $load = light
+foreach window 1 2
+  if $window = 1
+    set load = light
     let window_end = step_time
     let window_start = step_time - $&light_span
   else
+    set load = heavy
     let window_end = $&stop_time
     let window_start = window_end - $&heavy_span
   end
@@ -163,7 +168,7 @@ foreach load light heavy
   let clock_high = v(xdut.clk) gt $&half_vdd
   let clock_edges = mean(inside*((clock_high[1,points-1] - clock_high[0,points-2]) gt 0.5))*(points-1)
   let clock_mhz = 1e-6*clock_edges/(last_edge - first_edge)
-  if $load = light
+  if $window = 1
     let mean_light = vout_mean
     let vout_50ua_mv = 1000*vout_mean
     echo "vout_50ua_mv = $&vout_50ua_mv"

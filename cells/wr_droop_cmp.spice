@@ -2,11 +2,12 @@
 
 * bias, 0.5 uA in
 XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPT tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* 4 uA tail: at 1 uA the first stage took about 120 ns to slew on a 0.25 mV/ns droop at VOUT
+XMPT tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
 
 * input stage
-* pair and mirror at 64 and 16 um2 hold the trip within 947 to 976 mV of VOUT over mismatch
-* (sigma 4.3 mV at VOUT in 20 samples); the pair puts about 0.4 pF on the 240 kohm divider tap
+* pair and mirror at 64 and 16 um2 give a trip sigma of 4.3 mV at VOUT (20 samples)
+* the pair puts about 0.4 pF on the divider tap
 XMP1 mirror VREF tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMP2 first VTAP tail VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMN3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,7 +15,7 @@ XMN4 first mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 
 * hysteresis
 * a trickle into the first stage while tripped gives about 6 mV at VTAP
-XMPH1 hyst1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPH1 hyst1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPH2 first boost_n hyst1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gain stage, 1 uA

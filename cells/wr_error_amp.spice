@@ -15,6 +15,9 @@ XRU4 upper3 upper4 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 * sigma of comparator offset stays below the 972 mV ripple trough at the fast corner
 XRU5 upper4 VTAP VSS sky130_fd_pr__res_high_po w=1.41 l=162.71
 XRTAP VTAP half VSS sky130_fd_pr__res_high_po w=1.41 l=56.89
+* speed-up capacitor across the upper divider, matched to the droop pair on VTAP, so the tap follows
+* a load step without the 70 ns lag of the divider resistance into that pair
+XCFF VOUT VTAP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the overshoot tap sits 12.6 kohm below the half point, which puts the trip near 1058 mV, above
 * the 1028 mV ripple crest at the fast corner with three sigma of offset
 XRTAPH half VTAPH VSS sky130_fd_pr__res_high_po w=1.41 l=55.37
