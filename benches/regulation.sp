@@ -56,8 +56,8 @@ CDECOUPLE vdd_pin 0 10n
 
 * 50 uA from the moment the roles are enabled, then 500 uA with 10 ns edges
 * The select registers run on the vco, so the roles come on about seven clocks after the power-on
-* reset, 18 us at 420 kHz and 42 us at 180 kHz. A timer started by EN_S2 places the load and its step
-* on the array's own time instead of a guessed one.
+* reset, near 14 us at typical and 26 us at the fast corner from the light-load VCTRL. A timer started
+* by EN_S2 places the load and its step on the array's own time instead of a guessed one.
 BTIMER 0 timer I = v(xdut.en_s2) > {vdd/2} ? 1u : 0
 CTIMER timer 0 1p
 RTIMER timer 0 1g

@@ -32,7 +32,7 @@ XMNI2 over_n tripped VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * in about 5 us instead of the integrator's tens of us. At 1 uA VCTRL fell 0.3 V below its operating
 * point before VOUT came back under the trip, and the droop assist, active only during short BOOST
 * pulses, took over 10 us to bring it back.
-* Every nA that reaches ASSIST while idle moves the set point by about 2 mV at VOUT (through RIN). A
+* Every nA that reaches ASSIST while idle moves the set point by about 4 mV at VOUT (through RIN). A
 * 0.15 um switch leaks 89 nA at 125 C fast and a 1 um one 1.5 pA, so the switch is long. Switching the
 * mirror gate instead disturbed IBIAS on every trip and raised VOUT after start-up by 38 mV at the slow corner
 XMPS1 source1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
