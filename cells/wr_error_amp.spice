@@ -18,10 +18,11 @@ XRTAP VTAP half VSS sky130_fd_pr__res_high_po w=1.41 l=56.89
 * speed-up capacitor across the upper divider, matched to the droop pair on VTAP, so the tap follows
 * a load step without the 70 ns lag of the divider resistance into that pair
 XCFF VOUT VTAP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* the overshoot tap sits 12.6 kohm below the half point, which puts the trip near 1058 mV, above
-* the 1028 mV ripple crest at the fast corner with three sigma of offset
-XRTAPH half VTAPH VSS sky130_fd_pr__res_high_po w=1.41 l=55.37
-XRL1 VTAPH lower1 VSS sky130_fd_pr__res_high_po w=1.41 l=164.23
+* the overshoot tap sits 9.8 kohm below the half point, which puts the trip near 1046 mV, below the
+* 1055 mV plateau that start-up reaches at the slow corner and above the 1028 mV ripple crest at the
+* fast corner
+XRTAPH half VTAPH VSS sky130_fd_pr__res_high_po w=1.41 l=43.12
+XRL1 VTAPH lower1 VSS sky130_fd_pr__res_high_po w=1.41 l=176.48
 XRL2 lower1 lower2 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 XRL3 lower2 lower3 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 XRL4 lower3 lower4 VSS sky130_fd_pr__res_high_po w=1.41 l=220

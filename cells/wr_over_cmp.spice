@@ -12,8 +12,9 @@ XMN3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 XMN4 first mirror VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hysteresis
-* a trickle into the first stage while tripped gives about 6 mV at VTAPH
-XMPH1 hyst1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four times the droop comparator's trickle, so the assist holds on until VOUT is back near the set
+* point instead of releasing 12 mV below the trip
+XMPH1 hyst1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPH2 first over_n hyst1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gain stage, 1 uA
