@@ -11,8 +11,8 @@ XRU1 VOUT upper1 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 XRU2 upper1 upper2 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 XRU3 upper2 upper3 VSS sky130_fd_pr__res_high_po w=1.41 l=220
 XRU4 upper3 upper4 VSS sky130_fd_pr__res_high_po w=1.41 l=220
-* the droop tap sits 12.9 kohm above the half point, which puts the trip near 945 mV, so three
-* sigma of comparator offset stays below the 972 mV ripple trough at the fast corner
+* the droop tap sits 12.9 kohm above the half point, which puts the trip near 947 mV, below the
+* 972 mV ripple trough at the fast corner
 XRU5 upper4 VTAP VSS sky130_fd_pr__res_high_po w=1.41 l=162.71
 XRTAP VTAP half VSS sky130_fd_pr__res_high_po w=1.41 l=56.89
 * speed-up capacitor across the upper divider, matched to the droop pair on VTAP, so the tap follows
@@ -40,8 +40,8 @@ XRIN7 input6 input7 VSS sky130_fd_pr__res_high_po w=0.69 l=543
 XRIN8 input7 SUM VSS sky130_fd_pr__res_high_po w=0.69 l=543
 
 * pi feedback, 2 mohm and 3.5 pF
-* ti and tz of 7 us hold 50 degrees at the fast corner and 50 uA, where the output pole sits
-* near 21 kHz and a half period of the 180 kHz clock delays the loop by 2.8 us
+* ti and tz of 7 us keep about 58 degrees in an averaged estimate at the fast corner and 50 uA,
+* where the output pole sits near 21 kHz and half a period of the 180 kHz clock delays the loop by 2.8 us
 * the capacitor sits on the vctrl side, so current drawn from assist charges it without a step through rz
 XRZ1 SUM zero1 VSS sky130_fd_pr__res_high_po w=0.69 l=543
 XRZ2 zero1 zero2 VSS sky130_fd_pr__res_high_po w=0.69 l=543
