@@ -29,10 +29,7 @@ wensley-rail efficiency at 3/5 and 500 uA
 .csparam q = {q}
 .param vout_start = 1.0
 .param vctrl_start = 0.8
-.param settle = 4u
-.param window = 3u
-.csparam settle = {settle}
-.csparam window = {window}
+.csparam half_vdd = {vdd/2}
 
 * supply through the package
 VSUPPLY supply 0 {vdd}
@@ -40,9 +37,13 @@ RSUPPLY supply vdd 0.2
 LSUPPLY vdd vdd_pin 1n
 CDECOUPLE vdd_pin 0 10n
 
-* the load comes on once the power-on reset and the break-before-make sequence have enabled the array
-.param load_on = 1u
-ILOAD vout vss pwl(0 0 {load_on} 0 {load_on + 10n} 500u)
+* the load comes on as the array is enabled, which follows the power-on reset and the break-before-make
+* sequence by 0.9 to 1.5 us over the corners
+BLOAD vout vss i = {500u*0.5}*(1 + tanh(20*(v(xdut.en_s2) - {vdd/2})))
+.param window_from = 2.4u
+.param window = 1.5u
+.csparam window_from = {window_from}
+.csparam stop_time = {window_from + window}
 CLOAD vout vss 2n
 
 VGND vss 0 0
@@ -79,21 +80,48 @@ XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
 * start near the operating point
 .include benches/include/initial_state.spice
 
+* the kit-cell flops of the logic lost their state at the slow and fast corners with the relaxed
+* tolerances of the other whole-converter decks, so this deck keeps the defaults
+.options reltol=1e-3 vntol=1e-6 abstol=1e-12
+
 .control
 set num_threads=1
-save vout vdd_pin vsupply#branch xdut.xcore.vctrl
+save vout vdd_pin vsupply#branch xdut.xcore.vctrl xdut.xcore.ph1
 save xdut.en_s2 xdut.en_s1 xdut.en_nm xdut.en_sx xdut.en_nx xdut.x2_vdd xdut.x2_vss xdut.x2_nm xdut.x1_vdd xdut.x1_vss xdut.x1_nm xdut.xl_vdd xdut.xl_vss xdut.xl_nm xdut.xm_vdd xdut.xm_vss xdut.byp xdut.mode xdut.wneg_nx xdut.wpos_nx xdut.hn_vout xdut.hp_vout xdut.hn_out1 xdut.hp_out1 xdut.hn_nm xdut.hp_nm xdut.hn_x2 xdut.hp_x2 xdut.hn_x1 xdut.hp_x1 xdut.hn_xl xdut.hp_xl ratio_err xdut.tap0 xdut.tap1
-let stop_time = $&settle + $&window
+* a flop at the slow corner loaded a clock late with the default 10 ns maximum step
 tran 2n $&stop_time
-meas tran mean_vout avg v(vout) from=$&settle to=$&stop_time
-let output_power = v(vout)*500u
+
+* whole periods of PH1 from the first rising edge after window_from to the last one of the run
+meas tran window_start when v(xdut.xcore.ph1)=$&half_vdd rise=1 td=$&window_from
+meas tran head_stop when v(xdut.xcore.ph1)=$&half_vdd rise=3 td=$&window_from
+meas tran window_stop when v(xdut.xcore.ph1)=$&half_vdd rise=last
+let period = (head_stop - window_start)/2
+let periods = floor((window_stop - window_start)/period + 0.5)
+let tail_from = window_stop - 2.5*period
+meas tran tail_start when v(xdut.xcore.ph1)=$&half_vdd rise=1 td=$&tail_from
+meas tran mean_vout avg v(vout) from=$&window_start to=$&window_stop
+let output_power = v(vout)*250u*(1 + tanh(20*(v(xdut.en_s2) - $&half_vdd)))
 let input_power = -v(vdd_pin)*i(vsupply)
-meas tran mean_output_power avg output_power from=$&settle to=$&stop_time
-meas tran mean_input_power avg input_power from=$&settle to=$&stop_time
+meas tran mean_output_power avg output_power from=$&window_start to=$&window_stop
+meas tran mean_input_power avg input_power from=$&window_start to=$&window_stop
+meas tran head_vout avg v(vout) from=$&window_start to=$&head_stop
+meas tran tail_vout avg v(vout) from=$&tail_start to=$&window_stop
+meas tran head_vctrl avg v(xdut.xcore.vctrl) from=$&window_start to=$&head_stop
+meas tran tail_vctrl avg v(xdut.xcore.vctrl) from=$&tail_start to=$&window_stop
 let eff_pct = 100*mean_output_power/mean_input_power
 let vout_eff_mv = 1000*mean_vout
+let vout_drift_mv = 1000*(tail_vout - head_vout)
+let vctrl_drift_mv = 1000*(tail_vctrl - head_vctrl)
+let vctrl_mv = 1000*tail_vctrl
+let freq_mhz = 1e-6*periods/(window_stop - window_start)
+let periods_read = periods
 echo "eff_pct = $&eff_pct"
 echo "vout_eff_mv = $&vout_eff_mv"
+echo "vout_drift_mv = $&vout_drift_mv"
+echo "vctrl_drift_mv = $&vctrl_drift_mv"
+echo "vctrl_mv = $&vctrl_mv"
+echo "freq_mhz = $&freq_mhz"
+echo "periods_read = $&periods_read"
 let level_time = stop_time - 5n
 meas tran vdd_level find v(vdd_pin) at=$&level_time
 meas tran level_en_s2 find v(xdut.en_s2) at=$&level_time
