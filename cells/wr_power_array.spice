@@ -2,7 +2,7 @@
 
 * mode complement for the half enables of the g5v0d10v5 switches
 XMBn MODE_B MODE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBp MODE_B MODE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBp MODE_B MODE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * S2: half a switches T1 and B1 in PH1, half b in PH2
 XGS2a PH1 PH2 EN_S2 HN_X2 HP_X2 HN_VOUT HP_VOUT HN_VOUT HP_VOUT HN_OUT1 HP_OUT1 S2a_T1N S2a_T1P S2a_B1N S2a_B1P S2a_T2N S2a_T2P S2a_B2N S2a_B2P VDD VSS wr_phase_gate
@@ -53,39 +53,42 @@ XLPNXbT2 NXb_T2P NXb_T2PL VDD VSS VPOS wr_ls_pos
 XUNXb0 XM VOUT NX XM NXb_T1NL NXb_T1PL NXb_B1N NXb_B1P NXb_T2NL NXb_T2PL NXb_B2N NXb_B2P VDD VSS VNEG VPOS wr_power_unit_hv
 
 * rail selects, four times the width of the phase switches they feed
+* every pmos here is hvt, because the standard pmos at minimum length leaks about 0.12 uA/um at
+* 125 C fast and the off selects alone took most of 160 uW at 3/5; the VDD selects are 384 um to keep
+* their on-resistance
 * X2
 XIX2Vn X2_VDD_B X2_VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIX2Vp X2_VDD_B X2_VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIX2Vp X2_VDD_B X2_VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIX2Mn X2_NM_B X2_NM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIX2Mp X2_NM_B X2_NM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSX2V X2 X2_VDD_B VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XIX2Mp X2_NM_B X2_NM VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSX2V X2 X2_VDD_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 XSX2G X2 X2_VSS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XSX2MN X2 X2_NM NM VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XSX2MP X2 X2_NM_B NM VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XSX2MP X2 X2_NM_B NM VDD sky130_fd_pr__pfet_01v8_hvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 * X1
 XIX1Vn X1_VDD_B X1_VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIX1Vp X1_VDD_B X1_VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIX1Vp X1_VDD_B X1_VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIX1Mn X1_NM_B X1_NM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIX1Mp X1_NM_B X1_NM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSX1V X1 X1_VDD_B VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XIX1Mp X1_NM_B X1_NM VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSX1V X1 X1_VDD_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 XSX1G X1 X1_VSS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XSX1MN X1 X1_NM NM VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XSX1MP X1 X1_NM_B NM VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XSX1MP X1 X1_NM_B NM VDD sky130_fd_pr__pfet_01v8_hvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 * XL
 XIXLVn XL_VDD_B XL_VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIXLVp XL_VDD_B XL_VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIXLVp XL_VDD_B XL_VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIXLMn XL_NM_B XL_NM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIXLMp XL_NM_B XL_NM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSXLV XL XL_VDD_B VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XIXLMp XL_NM_B XL_NM VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSXLV XL XL_VDD_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 XSXLG XL XL_VSS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XSXLMN XL XL_NM NM VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XSXLMP XL XL_NM_B NM VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XSXLMP XL XL_NM_B NM VDD sky130_fd_pr__pfet_01v8_hvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
 * stage 1 bypass, X1 to OUT1 when both stage 1 inputs are equal
 XIBYPn BYP_B BYP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIBYPp BYP_B BYP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIBYPp BYP_B BYP VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBYPN OUT1 BYP X1 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-XBYPP OUT1 BYP_B X1 VDD sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+XBYPP OUT1 BYP_B X1 VDD sky130_fd_pr__pfet_01v8_hvt w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=393.28 ps=417.86
 
 * NX mode rail, VSS in low mode and VDD in high mode
 XIXMVn XM_VDD_B XM_VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
