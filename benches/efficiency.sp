@@ -28,7 +28,10 @@ wensley-rail efficiency at 3/5 and 500 uA
 .csparam p = {p}
 .csparam q = {q}
 .param vout_start = 1.0
-.param vctrl_start = 0.8
+* VCTRL at 500 uA differs by about 40 mV between the process corners, and a deck cannot read its
+* corner, so the kit's oxide-thickness corner parameter (+152 pm slow, -148 pm fast) picks the start
+.param process_shift = {(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
+.param vctrl_start = {process_shift > 0.5 ? 0.745 : process_shift < -0.5 ? 0.69 : 0.712}
 .csparam half_vdd = {vdd/2}
 
 * supply through the package
@@ -80,9 +83,10 @@ XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
 * start near the operating point
 .include benches/include/initial_state.spice
 
-* the kit-cell flops of the logic lost their state at the slow and fast corners with the relaxed
-* tolerances of the other whole-converter decks, so this deck keeps the defaults
-.options reltol=1e-3 vntol=1e-6 abstol=1e-12
+* The kit-cell flops of the logic lost their state at every corner, because a clock edge from the VCO
+* fell inside one time step and the flop's internal nodes jumped with it. Default tolerances and
+* trtol=1 make the step follow the edge.
+.options reltol=1e-3 vntol=1e-6 abstol=1e-12 trtol=1
 
 .control
 set num_threads=1
