@@ -31,7 +31,7 @@ wensley-rail efficiency at 3/5 and 500 uA
 * VCTRL at 500 uA differs by about 40 mV between the process corners, and a deck cannot read its
 * corner, so the kit's oxide-thickness corner parameter (+152 pm slow, -148 pm fast) picks the start
 .param process_shift = {(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
-.param vctrl_start = {process_shift > 0.5 ? 0.745 : process_shift < -0.5 ? 0.69 : 0.712}
+.param vctrl_start = {process_shift > 0.5 ? 0.77 : process_shift < -0.5 ? 0.69 : 0.712}
 .csparam half_vdd = {vdd/2}
 
 * supply through the package
@@ -40,13 +40,13 @@ RSUPPLY supply vdd 0.2
 LSUPPLY vdd vdd_pin 1n
 CDECOUPLE vdd_pin 0 10n
 
-* the load comes on as the array is enabled, which follows the power-on reset and the break-before-make
-* sequence by 0.9 to 1.5 us over the corners
+* the load comes on as the array is enabled, after the power-on reset and the break-before-make sequence
 BLOAD vout vss i = {500u*0.5}*(1 + tanh(20*(v(xdut.en_s2) - {vdd/2})))
-.param window_from = 2.4u
-.param window = 1.5u
-.csparam window_from = {window_from}
-.csparam stop_time = {window_from + window}
+* at the slow corner the sequence ends near 3.5 us, so the run is long enough for a window 1 us after it
+.param settle = 1u
+.param stop_time = 5.2u
+.csparam settle = {settle}
+.csparam stop_time = {stop_time}
 CLOAD vout vss 2n
 
 VGND vss 0 0
@@ -95,7 +95,9 @@ save xdut.en_s2 xdut.en_s1 xdut.en_nm xdut.en_sx xdut.en_nx xdut.x2_vdd xdut.x2_
 * a flop at the slow corner loaded a clock late with the default 10 ns maximum step
 tran 2n $&stop_time
 
-* whole periods of PH1 from the first rising edge after window_from to the last one of the run
+* whole periods of PH1 from the first rising edge a settling time after the enable to the last one of the run
+meas tran enable_time when v(xdut.en_s2)=$&half_vdd rise=1
+let window_from = enable_time + $&settle
 meas tran window_start when v(xdut.xcore.ph1)=$&half_vdd rise=1 td=$&window_from
 meas tran head_stop when v(xdut.xcore.ph1)=$&half_vdd rise=3 td=$&window_from
 meas tran window_stop when v(xdut.xcore.ph1)=$&half_vdd rise=last
@@ -124,7 +126,9 @@ echo "vout_eff_mv = $&vout_eff_mv"
 echo "vout_drift_mv = $&vout_drift_mv"
 echo "vctrl_drift_mv = $&vctrl_drift_mv"
 echo "vctrl_mv = $&vctrl_mv"
+let enable_us = 1e6*enable_time
 echo "freq_mhz = $&freq_mhz"
+echo "enable_us = $&enable_us"
 echo "periods_read = $&periods_read"
 let level_time = stop_time - 5n
 meas tran vdd_level find v(vdd_pin) at=$&level_time

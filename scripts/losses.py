@@ -22,7 +22,7 @@ VOUT = 1.0
 LOAD = 500e-6
 
 # switching frequency at 500 uA, 3/5 and VDD 1.8 V, read from the efficiency bench at each corner
-FREQUENCY_MHZ = {"tt_1v80_27c": 5.0, "ss_1v62_m40c": 5.0, "ff_1v98_125c": 5.0}
+FREQUENCY_MHZ = {"tt_1v80_27c": 4.30, "ss_1v62_m40c": 4.5, "ff_1v98_125c": 5.28}
 
 # instances of each role in the array, by name
 ROLES = {
@@ -282,7 +282,7 @@ class Runner:
                                  for name in names)
         energies["clock"] = energy_per_period(values["clocked_vdd_clock"], values["static_vdd_clock"], self.frequency)
         swings = {role: (values[f"swing_{role}_top"], values[f"swing_{role}_bot"]) for role in ROLES}
-        return energies, swings
+        return energies, swings, values["static_vdd_clock"]
 
     def plates(self, swings):
         """Energy per period of the plate wire loads of the enabled roles at their simulated swings."""
@@ -414,12 +414,12 @@ class Runner:
 def main():
     try:
         runner = Runner()
-        energies, swings = runner.gate_drive()
+        energies, swings, clock_static = runner.gate_drive()
         frequency = runner.frequency
         split = {f"gate_{role}": energy * frequency for role, energy in energies.items() if role != "clock"}
         split["clock"] = energies["clock"] * frequency
         split["plates"] = runner.plates(swings) * frequency
-        split["leakage"] = runner.leakage()
+        split["leakage"] = runner.leakage() + clock_static
         split["controller"] = runner.controller() + runner.oscillator()
         split["logic"] = runner.logic()
     except (LossError, OSError) as error:
@@ -431,7 +431,9 @@ def main():
         print(f"gate_{role}_pj = {energy * 1e12:.3f}")
     for item, power in split.items():
         print(f"{item}_uw = {power * 1e6:.2f}")
-    print(f"gate_total_uw = {sum(power for item, power in split.items() if item.startswith('gate_')) * 1e6:.2f}")
+    gate = sum(power for item, power in split.items() if item.startswith("gate_"))
+    print(f"gate_total_uw = {gate * 1e6:.2f}")
+    print(f"drive_uw = {(gate + split['clock']) * 1e6:.2f}")
     print(f"conversion_uw = {conversion * 1e6:.2f}")
     total = conversion + sum(split.values())
     print(f"split_eff_pct = {100 * VOUT * LOAD / total:.2f}")
