@@ -430,7 +430,7 @@ def main():
     for role, energy in energies.items():
         print(f"gate_{role}_pj = {energy * 1e12:.3f}")
     for item, power in split.items():
-        print(f"{item}_uw = {power * 1e6:.2f}")
+        print(f"{item}_uw = {power * 1e6:.4g}")
     gate = sum(power for item, power in split.items() if item.startswith("gate_"))
     print(f"gate_total_uw = {gate * 1e6:.2f}")
     print(f"drive_uw = {(gate + split['clock']) * 1e6:.2f}")
