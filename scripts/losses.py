@@ -22,7 +22,7 @@ VOUT = 1.0
 LOAD = 500e-6
 
 # switching frequency at 500 uA, 3/5 and VDD 1.8 V, read from the efficiency bench at each corner
-FREQUENCY_MHZ = {"tt_1v80_27c": 4.29, "ss_1v62_m40c": 4.32, "ff_1v98_125c": 5.28}
+FREQUENCY_MHZ = {"tt_1v80_27c": 4.29, "ss_1v62_m40c": 4.32, "ff_1v98_125c": 4.89}
 
 # instances of each role in the array, by name
 ROLES = {
