@@ -4,12 +4,15 @@
 * roles that the code leaves idle start at VSS.
 
 .param code = {8*p + q}
-.param high_mode = {p/q > 0.5 ? 1 : 0}
+.param high_mode = {(code == 19 || code == 37 || code == 38 || code == 39 || code == 46 || code == 47 || code == 55) ? 1 : 0}
 
-* rail levels, 0 vss, 1 vdd, 2 nm, 3 nx
-.param rail_x2 = {code == 15 ? 3 : code == 55 ? 3 : code == 19 ? 2 : 1}
-.param rail_x1 = {code == 15 ? 2 : code == 55 ? 2 : code == 10 ? 0 : 1*(code == 19) + 2*(code != 19)}
-.param rail_xl = {code == 55 ? 1 : code == 19 ? 1 : 0}
+* rail levels, 0 vss, 1 vdd, 2 nm, 3 nx, as the decoder selects them for every ratio in lowest terms
+.param rail_x2 = {(code == 14 || code == 15 || code == 23 || code == 46 || code == 47 || code == 55) ? 3
++ : (code == 11 || code == 19 || code == 22 || code == 30 || code == 31 || code == 38 || code == 39) ? 2
++ : (code == 12 || code == 13 || code == 21) ? 0 : 1}
+.param rail_x1 = {(code == 10 || code == 11 || code == 20 || code == 22) ? 0
++ : (code == 12 || code == 14 || code == 19 || code == 28 || code == 30 || code == 38 || code == 46) ? 1 : 2}
+.param rail_xl = {(code == 19 || code == 21 || code == 23 || code == 37 || code == 38 || code == 39 || code == 55) ? 1 : 0}
 .param nx_used = {rail_x2 == 3 ? 1 : 0}
 .param bypass = {rail_x1 == rail_xl ? 1 : 0}
 
