@@ -123,3 +123,35 @@ The included initial state presets NX only for the codes whose rails it decodes 
 Tolerances of the long benches
 ------------------------------
 The test-ratio deck runs at ``xtrtol=15``. At the slow corner 6/7 took 177 s instead of 264 s and the two settled errors moved by 0.02 mV or less. With the larger HV units the phases are 5 us, and the largest gap between the two settled errors is 0.60 mV (2/7 at the slow corner). The transistor-level logic bench takes KLU and the whole-converter tolerances, which cut a 1.5 us run at the slow corner from 114 to 58 s, with the 2 ns maximum step and all twenty codes kept.
+
+Leakage of the standard pmos at 125 C
+-------------------------------------
+A standard pfet_01v8 at 0.15 um leaks about 125 nA/um at 1.8 V, 125 C and fast devices, against 0.09 nA/um for the hvt device and 0.009 nA/um for a standard device at 0.3 um (single-device DC runs). The off selects, the phase gates, the unit drivers and the non-overlap generator took 160 uW at 3/5 with the clock stopped, and the off XL select to VDD alone about 72 uW. Every pmos of the selects, the bypass, the phase gates, the driver pull-ups and the non-overlap outputs is now hvt, with the VDD selects and the bypass widened from 320 to 384 um to keep their on-resistance. The array then leaks 20.7 uW at the fast corner (losses bench). The phase switches stay lvt, because one main unit serves S2, S1 and NM and each of its switch positions meets a mid-rail node in some role.
+
+With hvt pull-ups in its NOR gates the non-overlap generator's dead time at the slow corner read 5.07 ns, over the 5 ns bound. The NOR pull-ups are standard again and the output and pre-driver pmos are wider, and the dead time reads 4.94, 3.36 and 2.83 ns at ss, tt and ff.
+
+Flops of the transistor logic in the efficiency deck
+----------------------------------------------------
+Under the whole-converter tolerances a VCO edge fell inside a single time step, the internal nodes of a kit-cell flop jumped and rang from step to step (EN_S2 overshot to about 2.05 V, and a code register flipped while its input sat high), and the decoder saw a changed code and restarted its break-before-make sequence. At the slow corner every output read 0 V at the end of the first-cut run. A 0.5 ns step or Gear integration held at some corners and not at others. The efficiency deck now runs at the default tolerances with trtol=1 and a 2 ns step, and is clean at all three corners. It starts VCTRL at 0.77, 0.712 or 0.68 V, chosen by the kit's oxide corner parameter because a deck cannot read its corner, and its load follows EN_S2, so the converter never idles unloaded.
+
+A fixed PI against the plant's spread
+-------------------------------------
+Above the output pole the plant gain is the VCO gain times the load over the output capacitance, and together with the pole it changes about 4 and 23 times between the fast corner at 50 uA and the slow corner at 500 uA. The first network (2 us integral and 1 us zero) was unstable at the fast corner and 50 uA in an averaged estimate, which fits the 1128 mV that vout_light read there. With both time constants at 7 us (2 MOhm and 3.5 pF) the estimate gives about 58 degrees there and 99 degrees or more elsewhere, but the integral crossover at 500 uA falls to about 6 to 8 kHz, far below the 200 kHz allowed, and start-up has not settled by the end of the function run (drift up to -9.9 mV at the slow corner). The estimate is a scratch calculation, not yet the project's model. Holding both needs a loop gain that follows the load, or the half-unit mode.
+
+At the fast corner and 50 uA the converter switches near 0.5 MHz and each edge delivers about 60 mV, so droop bursts overshoot past the overshoot trip, and the loop limit-cycles with VCTRL held near 0.25 V. The overshoot assist now stops below a VCTRL of about 0.43 V at the fast corner, 0.55 V at typical and 0.64 V at the slow corner, from a copy of the VCO's control device compared against about 3 nA, and its current is 0.25 uA with four times the hysteresis, because at 1 uA start-up was driven about 0.3 V below its operating point. The limit cycle remains (light_settled).
+
+Droop comparator delay
+----------------------
+BOOST rose 193 ns after VOUT crossed the trip on a 0.25 mV/ns droop: 71 ns from the divider resistance into the input pair and the rest from the first stage slewing at 1 uA. With a 4 uA tail and a 0.5 pF capacitor from VOUT to the tap it rises after 68 ns, and the undershoot reads 73 to 83 mV over the corners.
+
+Comparator trips and the ripple
+-------------------------------
+The droop tap now sits 12.9 kOhm above the half point (946.7 to 949.1 mV over the corners) and the overshoot tap 9.8 kOhm below it (1044.3 to 1047.1 mV). With an offset sigma near 4.3 and 5 mV neither fits its window: an overshoot trip near 1058 mV, which holds three sigma above the fast-corner ripple crest, let start-up at the slow corner park at 1049.5 mV below it, and the droop window of 947 to 976 mV cannot hold three sigma below the 972 mV ripple trough. Both rows are open.
+
+Op-amp offset
+-------------
+In a 30-seed run of the amplifier alone the input pair gave 3.4 mV of a 4.0 mV offset sigma. The pair is now 196 um2 a side and the mirror 72 um2, which gives 1.17 mV at the input. The set point then spreads 995.8 to 1005.8 mV over 20 samples (sigma 3.16 mV), and the worst test-path error over 30 samples is 7.9 mV. With RIN at 2 MOhm every nA into ASSIST moves the set point by about 4 mV at VOUT.
+
+Crossings
+---------
+``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run of commit 833e9bb found these. The VCO maximum reads 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode and the regulation runs at 1.77 and 1.78 V with slow devices were not run.

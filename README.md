@@ -25,38 +25,43 @@ The ratio pins are set by the system. The select registers are clocked by the cl
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because the array is not drawn yet. Figures, CPU minutes and peak memory are from a CI run of commit 00e4bc2 (`.ci/run` on a clean clone, `signoff run` ended SIGNOFF OPEN after 3,009 s of spec runs on 8 cores). CPU minutes are the worst single run of the bench over the corners, read from /proc while eight runs shared the machine; ranges over corners and samples are given where a row has several.
+Every figure below comes from the schematic with estimated wire loads, because the power units are not drawn yet. Figures are from a CI run of commit ea185ab (`.ci/run` on a clean clone, `signoff run` ended SIGNOFF FAIL after 1,634 s of spec runs, on items that signoff/pending now lists and on a planted fault that has since been replaced). The commits after it change the planted fault, drop the unsettled 5/7 row and edit documents and the open list; no circuit or bench deck changed. The minutes column is the wall time of the worst run of each bench in that CI run, with ten ngspice runs sharing eight cores, so it is an upper bound on CPU minutes. Peak memory is from `signoff sim` runs of the same decks.
 
-| bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | simulated | CPU min | peak MB |
+| bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | simulated | minutes | peak MB |
 |---|---|---|---|---|---|---|---|---|
-| function | function_typical, function | 1023.0 mV | 1013.3 mV | 1023.6 mV | met | 24 us, up to 840 periods at 35 MHz | 17.8 | 1025 |
-| function | function_unknown | 0 | 0 | 0 | met | | | |
-| efficiency | efficiency_typical, efficiency | 39.3 % (VOUT 929 mV) | 19.6 % (173 mV) | 31.8 % (1019 mV) | open | 7 us, about 70 periods | 15.7 | 2406 |
-| regulation | vout_light | 1056.3 mV | 1044.2 mV | 1127.8 mV | open | 11 us, 1 to 35 MHz | 3.9 | 1024 |
-| regulation | vout_heavy | 1001.4 mV | 1020.7 mV | 1007.5 mV | met | | | |
-| regulation | undershoot | 168.3 mV | 164.3 mV | 217.9 mV | open | | | |
-| quiescent | quiescent | 13.7 uA | | | met | 30 us near the VCO floor | 2.1 | 1024 |
-| test_ratio | ratio_1_7 | 10.2 mV | 8.6 mV | 16.5 mV | met | 12 us, 120 periods at 10 MHz | 10.3 | 1024 |
-| test_ratio | ratio_1_2 | -2.3 mV | -1.8 mV | -1.9 mV | met | | | |
-| test_ratio | ratio_3_5 | -1.4 mV | -0.3 mV | 0.6 mV | met | | | |
-| test_ratio | ratio_2_3 | 0.4 mV | 0.7 mV | 8.2 mV | met | | | |
-| test_ratio | ratio_6_7 | -8.6 mV | -5.7 mV | -23.2 mV | open | | | |
-| setpoint | vout_mismatch (20 samples) | 980.3 to 1018.8 mV | | | met | DC search | 0.8 | 119 |
-| test_path | test_path | 1.8 mV | 3.7 mV | 2.5 mV | met | DC sweeps | 0.3 | 76 |
-| test_path | test_path_mismatch (30 samples) | 1.7 to 25.3 mV, 1 sample above 25 mV | | | open | | | |
-| buffer_loop | buffer_pm | 68.1 to 84.5 deg over the corners and nodes | | | met | AC | < 0.1 | 16 |
-| ea_loop | ea_pm | 110.6 to 111.6 deg over the corners | | | met | AC | 1.0 | 146 |
-| bias_startup | bias_startup | 1.000 | 1.000 | 1.000 | met | 10 us and 1 ms ramps | 0.4 | 109 |
-| idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | DC | 0.2 | 1412 |
-| droop_trip | droop_trip, droop_trip_mismatch (20 samples) | 948.7 to 968.1 mV over corners and samples | | | met | 26 us ramp | 1.0 | 113 |
-| por | por_release, por_delay | 1.304 V, 0.83 us (1 us ramp) | 1.155 V, 1.54 us | 1.434 V, 0.69 us | met | 1 us and 1 ms ramps | 0.5 | 57 |
-| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | 187 clocks at 25 MHz | 17.3 | 1564 |
-| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | 187 clocks | 0.6 | 191 |
+| function | function_typical, function | 983.3 mV | 973.4 mV | 1002.3 mV | met | 24 us from the supply ramp | 13.8 | 1056 |
+| function | function_settled (drift, last 3 us) | within 2 mV at one corner, -9.9 mV at the slow corner | | | open | | | |
+| efficiency | efficiency_typical, efficiency, efficiency_stretch | 76.3 % | 78.0 % | 70.5 % | met | about 5 us, whole periods from 1 us after the enable | 13.3 | 2370 |
+| efficiency | efficiency_vout, drift rows, efficiency_wrong | 1002.1 to 1004.9 mV, VOUT drift within 3.0 mV, 0 wrong | | | met | | | |
+| losses | losses_leakage | 0.002 uW | | 20.7 uW | met | block runs at the corner | about 4 | 1730 |
+| regulation | vout_light | 1001.3 mV | 1002.1 mV | 1015.7 mV | met, but unsettled at ff | own 50 uA operating point, then a step to 500 uA | 5.1 | 1055 |
+| regulation | vout_heavy | 990.7 mV | 1000.0 mV | 1001.6 mV | met | | | |
+| regulation | undershoot | 73.4 to 82.8 mV over the corners | | | met | | | |
+| regulation | light_settled, light trips | 0.5 mV and no trips at tt and ss | | 15.1 mV, one trip of each comparator | open at ff | | | |
+| quiescent | quiescent | 14.2 uA | | | met | 30 us near the VCO floor | 1.3 | 1053 |
+| quiescent | quiescent_wrong | 3 wrong (roles not yet enabled) | | | open | | | |
+| test_ratio | ratio_1_7 | 2.1 to 4.0 mV over the corners | | | met | 10 us, 5 us phases at 10 MHz | 4.8 | 1050 |
+| test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -1.2 to 1.4 mV over the corners | | | met | | | |
+| test_ratio | ratio_6_7 | -3.6 to -3.4 mV over the corners | | | met | | | |
+| test_ratio | ratio_2_7_slow | | 1.7 mV | | met | | | |
+| setpoint | vout_mismatch (20 samples) | 995.8 to 1005.8 mV | | | met | DC search | 0.5 | 119 |
+| test_path | test_path, test_path_mismatch (30 samples) | 1.1 to 5.0 mV over the corners, 7.9 mV worst sample | | | met | DC sweeps | 0.2 | 76 |
+| buffer_loop | buffer_pm | 61.3 to 78.7 deg over the corners and nodes | | | met | AC | < 0.1 | 16 |
+| ea_loop | ea_pm | 66.0 to 70.2 deg over the corners | | | met | AC | 0.5 | 146 |
+| bias_startup | bias_startup | 1.000 at every corner | | | met | 10 us and 1 ms ramps | 2.2 | 109 |
+| idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | DC | 0.1 | 1412 |
+| droop_trip | droop_trip, droop_trip_mismatch | 947.3 mV, 940.2 to 956.2 mV over 20 samples | 946.7 mV | 949.1 mV | open | 26 us ramp | 0.6 | 113 |
+| over_trip | over_trip, over_trip_mismatch | 1046.7 mV, 1038.1 to 1056.7 mV over 20 samples | 1047.1 mV | 1044.3 mV | open | ramp | 0.3 | 121 |
+| por | por_release, por_delay | 1.155 to 1.434 V, 0.69 to 1.54 us over the corners and ramps | | | met | 1 us and 1 ms ramps | 0.2 | 57 |
+| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | 187 clocks at 25 MHz | 4.3 | 1610 |
+| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | 187 clocks | 0.3 | 191 |
 | logic_reset | logic_reset | 0 unknown | | | met | Icarus | | |
 
-The model rows (model_ratios, loop_pm, model_agreement, ripple_stretch) and the sequencer's own bench and flow rows have no bench yet. The stretch efficiency row reads 39.3 % at typical against its 75 %. Everything open is listed in signoff/pending.
+Every whole-converter bench also prints wrong_outputs, the count of logic outputs that differ from the decoding of the code on the pins at the end of the run. It read 0 in function, efficiency, regulation and every test ratio, and 3 in quiescent. The model rows, the sequencer's own bench and the flow rows have no bench yet. Everything open is listed in signoff/pending.
 
-Expansion before the first time step was 24 s for the test-ratio deck (a profiling run at typical with `rusage all`, before the overshoot comparator was added), about 12 s for the function deck, and 5 s for the transistor-level logic bench. The function deck held 1,473 kit device instances when counted; the overshoot comparator and its tap add 19 more. The efficiency deck, which keeps the logic as cell transistors, holds the logic's 2,493 cell transistors in addition and peaked at 2.4 GB. The plan's CPU budgets at the worst corner are function 12, efficiency 10, regulation 8, quiescent 5 and test_ratio 4 minutes per ratio, and each loop, start-up or logic bench 2. Function, efficiency, test_ratio and the transistor-level logic bench are over them. In a calibration run of the commit before (2a261df) with less contention, the worst runs took 13.0 (function), 10.8 (efficiency), 5.5 per ratio with 5 us phases (test_ratio) and 11.7 (logic_gates) CPU minutes.
+The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (schematic, `signoff sim` runs) is 74.0 uW of drive at typical, 70.3 at the slow corner and 95.9 at the fast corner, with plates 11 to 13 uW, controller 16 to 30 uW and logic 3 to 5 uW. Its own sum gives 77.1, 78.2 and 71.0 %, within 0.4 points of the efficiency bench.
+
+The efficiency deck keeps the logic as kit-cell transistors and runs at the default tolerances with trtol=1, because under the whole-converter tolerances a VCO edge inside one time step flipped the flops' internal nodes and the decoder restarted its sequence. The typical corner runs the deck twice, once for efficiency_typical and once for the rows held at VDD 1.8 V. Function, efficiency, test_ratio and the transistor-level logic bench are over their CPU budgets (function 12, efficiency 10, test_ratio 4 per ratio, logic bench 2 minutes).
 
 ## Simulation of the whole converter
 
@@ -76,4 +81,8 @@ Pass the tests (the logic tests, the figure tests, then `signoff run` on every c
 
     .ci/run
 
-Make targets: `build` (the logic netlists from source), `startup` (the main job), `check` (the tests).
+Run each block's shortest bench at the crossings of the ranges (slow devices hot, fast devices cold, fast devices hot at 1.62 V, and passives against transistors), outside CI, with the figures in build/crossings:
+
+    make crossings
+
+Make targets: `build` (the logic netlists from source), `startup` (the main job), `check` (the tests), `crossings`.
