@@ -154,4 +154,4 @@ In a 30-seed run of the amplifier alone the input pair gave 3.4 mV of a 4.0 mV o
 
 Crossings
 ---------
-``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run of commit 833e9bb found these. The VCO maximum reads 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode and the regulation runs at 1.77 and 1.78 V with slow devices were not run.
+``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run on the cells of commit ea185ab found these. The VCO maximum reads 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode and the regulation runs at 1.77 and 1.78 V with slow devices were not run.

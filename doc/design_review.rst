@@ -118,15 +118,15 @@ The first cut was measured in steady state at 500 uA and its loop, set point and
    * - a crossover near a tenth of the switching frequency at typical lands near a third of it at the fast corner and 1.98 V, where the stacked MIM brings the frequency near 2 MHz at 500 uA, and the half-period delay and the output pole then take most of the margin
      - serious
      - crossover at most a tenth of the lowest switching frequency at each load (about 200 kHz at 500 uA), with the divider pole and the sampling delay in the margin
-     - loop_pm (model, open); regulation drift rows
+     - loop_pm (model, open); regulation drift rows, open at the fast corner at 50 uA (light_settled), where the half-unit mode is not built
    * - a ripple near 57 mV peak to peak at the fast corner and 1.98 V puts its trough and crest within two sigma of the droop and overshoot trips, so some parts limit-cycle in steady state
      - serious
      - each trip with three sigma of its offset outside the ripple at every corner and load (droop at most about 958 mV, overshoot at least about 1045 mV), comparator delay near 50 ns; one unit per half at high supply as the fallback mode
-     - droop_trip and over_trip with mismatch; regulation prints the comparators' trips in its settled windows
+     - droop_trip and over_trip with mismatch, both open; regulation counts the comparators' trips in its settled windows, none at tt and ss, one of each at ff and 50 uA
    * - the slow-corner allowance (540, 150 and 85 uW) gives 64.5 %, below 65 %
      - serious
      - gate drive at most 130 uW at the slow corner, with plates and logic at that corner's frequency
-     - efficiency at ss_1v62_m40c; losses
+     - efficiency at ss_1v62_m40c (78.0 % in CI); losses
    * - with the load on from the start, the array idles while the power-on reset and the decoder run, VOUT falls about 200 mV and the droop assist winds VCTRL up, so every closed-loop bench begins with a start-up
      - serious
      - the load comes on once the roles are enabled, with the .ic written for that moment
@@ -154,7 +154,7 @@ The first cut was measured in steady state at 500 uA and its loop, set point and
    * - the efficiency window of the first cut (4 to 7 us after a load step at 1 us) was read while the loop was still settling, at 39.3 % at typical
      - serious
      - efficiency starts at its own operating point and reads whole switching periods, printing the drift of VOUT and VCTRL
-     - efficiency rows with vout_drift_mv and vctrl_drift_mv
+     - efficiency rows with vout_drift_mv and vctrl_drift_mv (76.3 %, 78.0 % and 70.5 % at tt, ss and ff in CI)
    * - the efficiency run at the slow corner never enabled the array, and its unknown count read 0 because 0 V is a known level
      - serious
      - every whole-converter bench compares the logic outputs with the decoding of its code at the end of the run
@@ -162,12 +162,12 @@ The first cut was measured in steady state at 500 uA and its loop, set point and
    * - the loop settled too slowly for fixed windows (VOUT 23 mV above its DC set point after start-up at typical, still drifting about 1 mV in 4 us at 500 uA)
      - serious
      - crossover and margin set as above, figures read only where the drift is small
-     - regulation and function drift figures
+     - regulation and function drift rows, open (function_settled, light_settled at the fast corner)
    * - the set point spread 980.3 to 1018.8 mV over 20 samples (sigma 10.7 mV), and the same amplifier as test buffer missed the test-path limit in one of 30 samples
      - serious
      - larger input pair and mirror in the amplifier, set-point sigma at most 3.3 mV at VOUT
-     - vout_mismatch (20 samples), test_path_mismatch (30 samples)
+     - vout_mismatch (20 samples, sigma 3.16 mV), test_path_mismatch (30 samples, 7.9 mV worst)
    * - NX sags under the level shifters, HV gates and leakage it feeds at 125 C, so 6/7 read -23.2 mV at the fast corner
      - serious
      - NX made stiff against its load
-     - ratio_6_7 and ratio_1_7 at every corner
+     - ratio_6_7 and ratio_1_7 at every corner (worst -3.6 and 4.0 mV in CI), with the HV unit at the main unit's 120 pF and bottom switches
