@@ -1,13 +1,9 @@
 .subckt wr_power_unit T1 B1 T2 B2 GT1N GT1P GB1N GB1P GT2N GT2P GB2N GB2P VDD VSS
 
 * flying capacitor, 120 pF: met4 is the shared top plate, met3 and met5 join on the B side
+* the upper capacitor lists its met5 plate first, as LVS reads a MIM top plate first
 XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=173 l=173
-XC2 TOP BOT sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-
-* wire load: 0.9 % of the lower capacitor on the met3 plate, 30 fF on each plate
-* only the met3 plate faces the substrate, so the stacked half adds none
-CWB BOT VSS 540f
-CWT TOP VSS 30f
+XC2 BOT TOP sky130_fd_pr__cap_mim_m3_2 w=173 l=173
 
 * phase switches, lvt
 * at 1.62 V and -40 C the standard-threshold pair leaves a dead band near 0.9 V (nmos 3 kohm at 0.8 V,
@@ -42,14 +38,4 @@ XDNB2n NB2 GB2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XDNB2p NB2 GB2N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPB2n PB2 GB2P VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPB2p PB2 GB2P VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-
-* wire load: 30 fF on each switch gate
-CWNT1 NT1 VSS 30f
-CWPT1 PT1 VSS 30f
-CWNB1 NB1 VSS 30f
-CWPB1 PB1 VSS 30f
-CWNT2 NT2 VSS 30f
-CWPT2 PT2 VSS 30f
-CWNB2 NB2 VSS 30f
-CWPB2 PB2 VSS 30f
 .ends

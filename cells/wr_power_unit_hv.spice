@@ -1,13 +1,10 @@
 .subckt wr_power_unit_hv T1 B1 T2 B2 GT1N GT1P GB1N GB1P GT2N GT2P GB2N GB2P VDD VSS VNEG VPOS
 
 * flying capacitor, 120 pF as in the main unit: met4 is the shared top plate, met3 and met5 join on the B side
+* the upper capacitor lists its met5 plate first, as LVS reads a MIM top plate first
 * at 60 pF, with the bottom switches at half their present width, 6/7 read -15.3 mV at the fast corner
 XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=173 l=173
-XC2 TOP BOT sky130_fd_pr__cap_mim_m3_2 w=173 l=173
-
-* wire load: 0.9 % of the lower capacitor on the met3 plate, 30 fF on each plate
-CWB BOT VSS 540f
-CWT TOP VSS 30f
+XC2 BOT TOP sky130_fd_pr__cap_mim_m3_2 w=173 l=173
 
 * top plate switches, g5v0d10v5
 * the pmos is three times the 40 um that gave 1.45 kohm at a 1.4 V node slow and cold, which
@@ -46,18 +43,4 @@ XDNB2n NB2 GB2N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XDNB2p NB2 GB2N VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDPB2n PB2 GB2P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDPB2p PB2 GB2P VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* deep n-well of the VNEG p-well, tied to VDD
-XDW1 VNEG VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60 perim=40
-XDW2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=45
-
-* wire load: 30 fF on each switch gate
-CWNT1 NT1 VSS 30f
-CWPT1 PT1 VSS 30f
-CWNB1 NB1 VSS 30f
-CWPB1 PB1 VSS 30f
-CWNT2 NT2 VSS 30f
-CWPT2 PT2 VSS 30f
-CWNB2 NB2 VSS 30f
-CWPB2 PB2 VSS 30f
 .ends
