@@ -3,17 +3,37 @@ export PDK_ROOT
 export TMPDIR := /tmp
 
 CONFIG := signoff/wensley_rail.toml
+ARRAY_CONFIG := signoff/wensley_rail_array.toml
+UNITS := wr_power_unit wr_power_unit_hv
+GDS := $(UNITS:%=build/gds/%.gds)
+EXTRACTED := $(UNITS:%=build/units/%.spice)
 DECODER := build/rtl/wr_decoder.spice
 COSIM := build/rtl/wr_decoder_cosim.spice
 TABLE := build/rtl/wr_decoder_table.txt
 
-.PHONY: all build decoder startup check test-decoder test-figures signoff crossings clean
+.PHONY: all build decoder layout units pictures startup check test-decoder test-figures test-layout signoff crossings clean
 
 all: build
 
-build: decoder
+build: decoder units
 
 decoder: $(DECODER) $(COSIM) $(TABLE)
+
+layout: $(GDS)
+
+units: $(EXTRACTED)
+
+# the committed pictures of the drawn units
+pictures: $(GDS) layout/render_units.py
+	python3 layout/render_units.py build/gds doc
+
+$(GDS) &: layout/draw_units.py
+	python3 layout/draw_units.py build/gds
+
+# every whole-converter deck takes the drawn units with their fingers merged into nf devices
+$(EXTRACTED) &: $(GDS) scripts/merge_fingers.py $(UNITS:%=cells/%.spice) $(ARRAY_CONFIG)
+	signoff extract $(ARRAY_CONFIG) $(UNITS)
+	for unit in $(UNITS); do python3 scripts/merge_fingers.py build/extracted/$$unit.spice build/units/$$unit.spice || exit 1; done
 
 build/rtl/wr_decoder.v: rtl/wr_ratio_pkg.sv rtl/wr_sequencer.sv rtl/wr_output_buffer.sv rtl/wr_decoder.sv scripts/synth_decoder.tcl
 	TERM=$${TERM:-xterm} yosys -q -c scripts/synth_decoder.tcl
@@ -44,10 +64,13 @@ test-decoder: build
 test-figures:
 	python3 -m unittest discover -s tests/figures -p 'test_*.py'
 
+test-layout:
+	python3 -m unittest discover -s tests/layout -p 'test_*.py'
+
 signoff: build
 	signoff run $(CONFIG)
 
-check: test-decoder test-figures signoff
+check: test-decoder test-figures test-layout signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
