@@ -27,6 +27,7 @@ XLOADF fast_reset fast_supply vss reset_load
 XLOADS slow_reset slow_supply vss reset_load
 
 .control
+set num_threads=1
 save fast_supply slow_supply fast_reset slow_reset xfast.below xslow.below i(VSLOW)
 * both supplies start from zero
 tran 10n 1.1m uic
