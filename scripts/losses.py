@@ -157,19 +157,23 @@ def spice_value(word):
     return float(match[1]) * scales.get(match[2], 1.0)
 
 
-def wire_capacitance(netlist_text, cell, names):
-    """Values of the named capacitors inside a subcircuit."""
+def plate_capacitance(netlist_text, cell, plate, supplies):
+    """Extracted capacitance from one plate net of a drawn unit to its supply nets."""
     match = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text)
     if not match:
         raise LossError(f"no subcircuit {cell} in the netlist")
-    values = {}
+    supplies = {name.lower() for name in supplies}
+    total = 0.0
     for line in match[1].split("\n"):
         words = line.split()
-        if words and words[0].upper() in names:
-            values[words[0].upper()] = spice_value(words[3])
-    if set(values) != set(names):
-        raise LossError(f"{cell} lacks {' '.join(sorted(set(names) - set(values)))}")
-    return values
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        nets = {words[1].lower(), words[2].lower()}
+        if plate.lower() in nets and nets - {plate.lower()} <= supplies:
+            total += spice_value(words[3])
+    if total <= 0.0:
+        raise LossError(f"{cell} has no extracted capacitance from {plate} to {' '.join(sorted(supplies))}")
+    return total
 
 
 class Runner:
@@ -285,17 +289,18 @@ class Runner:
         return energies, swings, values["static_vdd_clock"]
 
     def plates(self, swings):
-        """Energy per period of the plate wire loads of the enabled roles at their simulated swings."""
-        main = wire_capacitance(self.netlist_text, "wr_power_unit", ["CWT", "CWB"])
-        high = wire_capacitance(self.netlist_text, "wr_power_unit_hv", ["CWT", "CWB"])
+        """Energy per period of the extracted plate parasitics of the enabled roles at their simulated swings."""
+        supplies = {"wr_power_unit": ["VSS", "VDD"], "wr_power_unit_hv": ["VSS", "VDD", "VNEG", "VPOS"]}
+        capacitance = {cell: {plate: plate_capacitance(self.netlist_text, cell, plate, rails) for plate in ("top", "bot")}
+                       for cell, rails in supplies.items()}
         counts = {"s2": 4, "s1": 2, "nm": 2, "sx": 2, "nx": 2}
         total = 0.0
         for role, count in counts.items():
             if not self.levels[f"en_{role}"]:
                 continue
-            capacitance = high if role in ("sx", "nx") else main
+            unit = capacitance["wr_power_unit_hv" if role in ("sx", "nx") else "wr_power_unit"]
             top, bottom = swings[role]
-            total += count * (plate_energy(capacitance["CWT"], top) + plate_energy(capacitance["CWB"], bottom))
+            total += count * (plate_energy(unit["top"], top) + plate_energy(unit["bot"], bottom))
         return total
 
     def leakage(self):

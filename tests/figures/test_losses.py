@@ -107,16 +107,17 @@ class Netlists(unittest.TestCase):
                 losses.role_lines(array, "s2", PORTS)
 
     def test_ports_and_capacitors(self):
-        netlist = (".subckt wr_power_unit T1 B1\n+ VDD VSS\nCWB BOT VSS 540f\nCWT TOP VSS 30f\n.ends\n"
-                   ".subckt other A\nCWB A 0 1p\n.ends\n")
+        netlist = (".subckt wr_power_unit T1 B1\n+ VDD VSS\nCw1 VSS bot 400f\nCw2 bot VDD 60f\n"
+                   "Cw3 bot top 4p\nCw4 T1 bot 20f\nCw5 top VSS 30f\n.ends\n"
+                   ".subckt other A\nC1 top A 1p\n.ends\n")
         self.assertEqual(losses.subckt_ports(netlist)["wr_power_unit"], ["T1", "B1", "VDD", "VSS"])
-        values = losses.wire_capacitance(netlist, "wr_power_unit", ["CWB", "CWT"])
-        self.assertAlmostEqual(values["CWB"], 540e-15)
-        self.assertAlmostEqual(values["CWT"], 30e-15)
+        self.assertAlmostEqual(losses.plate_capacitance(netlist, "wr_power_unit", "bot", ["VSS", "VDD"]), 460e-15)
+        self.assertAlmostEqual(losses.plate_capacitance(netlist, "wr_power_unit", "BOT", ["vss"]), 400e-15)
+        self.assertAlmostEqual(losses.plate_capacitance(netlist, "wr_power_unit", "top", ["VSS", "VDD"]), 30e-15)
         with self.assertRaises(losses.LossError):
-            losses.wire_capacitance(netlist, "other", ["CWB", "CWT"])
+            losses.plate_capacitance(netlist, "other", "top", ["VSS"])
         with self.assertRaises(losses.LossError):
-            losses.wire_capacitance(netlist, "missing", ["CWB"])
+            losses.plate_capacitance(netlist, "missing", "top", ["VSS"])
 
     def test_spice_values(self):
         self.assertAlmostEqual(losses.spice_value("540f"), 540e-15)
