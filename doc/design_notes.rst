@@ -155,3 +155,13 @@ In a 30-seed run of the amplifier alone the input pair gave 3.4 mV of a 4.0 mV o
 Crossings
 ---------
 ``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run on the cells of commit ea185ab found these. The VCO maximum reads 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode and the regulation runs at 1.77 and 1.78 V with slow devices were not run.
+
+Drawn power units
+-----------------
+Both units are drawn by ``layout/draw_units.py`` (klayout.db) from the kit's layers. Each switch sits in its own guard ring with its two driver devices to its left, each in a ring of its own, the supply rails run in met3 along the lower edge, and the stacked MIM (173 um square) sits above the row of switches. The top-plate net is met4, the bottom-plate net met3 and met5, joined through a met4 island along the left edge of the stack. The deep n-well of the HV unit holds the nmos top-plate switches and their pull-downs on VNEG inside an n-well ring tied to VDD. The first draw gave four KLayout markers of the 3 um met2 rule (0.25 um from a pmos drain bus to the gate pad's via), which a shorter drain bus cured. Both units then passed the kit's KLayout deck, Magic's full rules and LVS (``signoff run`` of the array configuration).
+
+LVS reads a MIM's top plate first. The upper capacitor of the stack has its top plate on met5, which is the bottom-plate net, so the schematics list it as ``XC2 BOT TOP``. Magic extracts no deep n-well junction diode, so the two parasitic diodes that stood for it in the HV schematic are gone, and the extracted netlist carries the junction as capacitance (61 fF from VNEG to VDD). The estimated wire loads are gone from both schematics too. The extraction gives 452 fF from the bottom plate to VSS against the 540 fF estimate, and 28 fF from the top plate against 30 fF.
+
+Magic adds the met3 to met4 and met4 to met5 overlap capacitance inside the MIM footprint (about 4.6 pF a unit between the plates) on top of the two MIM devices, although the MIM plates shield that field. The extracted flying capacitance is therefore about 4 % above the drawn 120 pF. It is left in, because it is Magic's figure, and it makes the slow-switching output resistance of the extracted units about 4 % optimistic.
+
+Magic writes each finger as its own transistor, 76 a unit, which would have added about 700 kit instances to each whole-converter deck. ``scripts/merge_fingers.py`` merges the fingers back into one device with nf, as in the schematic, and the models configuration takes that netlist (``extracted``), which signoff matches against the schematic.

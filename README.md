@@ -63,13 +63,24 @@ The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (schematic, `s
 
 The efficiency deck keeps the logic as kit-cell transistors and runs at the default tolerances with trtol=1, because under the whole-converter tolerances a VCO edge inside one time step flipped the flops' internal nodes and the decoder restarted its sequence. The typical corner runs the deck twice, once for efficiency_typical and once for the rows held at VDD 1.8 V. Function, efficiency, test_ratio and the transistor-level logic bench are over their CPU budgets (function 12, efficiency 10, test_ratio 4 per ratio, logic bench 2 minutes).
 
+## Drawn power units
+
+The power units wr_power_unit and wr_power_unit_hv are drawn by one klayout.db script, layout/draw_units.py, which writes build/gds. Each unit is a 173 um square stacked MIM (cap_mim_m3_2 over cap_mim_m3_1, 120 pF) above a row of eight phase switches, each in its own guard ring with its final driver to its left. The supply rails run in met3 along the lower edge, the terminals T1, B1, T2 and B2 in met3 across each switch pair, and the driver inputs in met1 above the driver rings. The HV unit holds its nmos top-plate switches and their pull-downs on VNEG in a deep n-well inside an n-well ring tied to VDD, and its pmos top-plate switches in n-wells on VPOS. Both units pass the kit's KLayout deck, Magic's full rules and LVS in signoff/wensley_rail_array.toml, which also holds one row on each unit alone, its loss as a 2:1 stage from VDD into 125 uA at 4.3 MHz (benches/unit_loss.sp).
+
+| unit | size | area | extracted bottom plate to VSS | extracted top plate to VSS |
+|---|---|---|---|---|
+| wr_power_unit | 186 x 205 um | 38,037 um2 | 452 fF | 28 fF |
+| wr_power_unit_hv | 188 x 211 um | 39,671 um2 | 452 fF | 27 fF |
+
+Every whole-converter bench takes the extracted units (capacitance only), with the fingers of each transistor merged back into one device with nf by scripts/merge_fingers.py, so that the deck keeps its instance count. The pictures doc/wr_power_unit.png and doc/wr_power_unit_hv.png are made from the GDS by layout/render_units.py (`make pictures`).
+
 ## Simulation of the whole converter
 
 Every analog block is a transistor-level subcircuit on the kit. The ratio logic (decoder, select registers and test sequencer) is synthesised to sky130_fd_sc_hd cells and simulated at two levels. The logic_gates bench runs the gate netlist as kit cell transistors at every corner and compares every output with the decoding for the seventeen ratios and three invalid codes. Every other whole-converter bench runs the same netlist in Icarus through ngspice's d_cosim, behind adc bridges with one threshold at half the corner's VDD, and its output buffer cells stay transistors behind dac bridges, so every control input of the array is driven by a real cell. These benches print unknown_outputs, the count of logic outputs left unknown at the end of the run. The efficiency bench keeps the logic as cell transistors, so that its supply current counts. Closed-loop and test-mode benches start from an initial state near their operating point (benches/include/initial_state.spice), with the power-on reset asserted for its last 0.5 us.
 
 ## Tools
 
-The project needs ngspice 45 with the Icarus d_cosim library, Icarus Verilog, Yosys with read_slang, Python 3, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command that judges every bench against the specification's rows. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+The project needs ngspice 45 with the Icarus d_cosim library, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, Python 3 with the klayout module, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command that judges every bench against the specification's rows. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -77,7 +88,7 @@ Run the start-up bench at typical (it prints vout_mv):
 
     make startup
 
-Pass the tests (the logic tests, the figure tests, then `signoff run` on every configuration, then the open list):
+Pass the tests (the logic tests, the figure and layout tests, then `signoff run` on every configuration, then the open list):
 
     .ci/run
 
@@ -85,4 +96,4 @@ Run each block's shortest bench at the crossings of the ranges (slow devices hot
 
     make crossings
 
-Make targets: `build` (the logic netlists from source), `startup` (the main job), `check` (the tests), `crossings`.
+Make targets: `build` (the logic netlists, the drawn units and their extracted netlists from source), `layout` (the units' GDS), `units` (their merged extracted netlists), `pictures`, `startup` (the main job), `check` (the tests), `crossings`.
