@@ -165,3 +165,15 @@ LVS reads a MIM's top plate first. The upper capacitor of the stack has its top 
 Magic adds the met3 to met4 and met4 to met5 overlap capacitance inside the MIM footprint (about 4.6 pF a unit between the plates) on top of the two MIM devices, although the MIM plates shield that field. The extracted flying capacitance is therefore about 4 % above the drawn 120 pF. It is left in, because it is Magic's figure, and it makes the slow-switching output resistance of the extracted units about 4 % optimistic.
 
 Magic writes each finger as its own transistor, 76 a unit, which would have added about 700 kit instances to each whole-converter deck. ``scripts/merge_fingers.py`` merges the fingers back into one device with nf, as in the schematic, and the models configuration takes that netlist (``extracted``), which signoff matches against the schematic.
+
+Threads of the short decks
+--------------------------
+A unit_loss run under ``signoff sim`` without ``set num_threads=1`` in its own control section took 22 s of CPU against 14 s with it, and ngspice ran two threads. The por deck lacked the line as well. Both decks now set it, as every other deck does.
+
+Loss of one unit as a 2:1 stage
+-------------------------------
+The unit_loss bench runs one unit from VDD into 125 uA at 4.3 MHz with B2 on VSS, the HV unit with its wells idle (VNEG on VSS, VPOS on VDD). The extracted main unit loses 19.4, 16.7 and 27.4 uW at tt, ss and ff and the HV unit 33.7, 48.4 and 27.8 uW (``signoff run`` of the array configuration), about 3 to 4 uW above the schematic without wire loads. With its wells idle the HV unit's g5v0d10v5 top switches have only 1.8 V of gate drive, so its output resistance (1.3 kOhm at typical, 2.55 kOhm at the slow corner) sets its loss. Schematic copies showed that the row catches a unit with the lower MIM alone at the fast corner, but not a switch at half width, whose lower gate drive outweighs its conduction loss at this frequency. LVS catches the width.
+
+Efficiency window at the slow corner with the drawn units
+---------------------------------------------------------
+With the extracted units the efficiency run at ss_1v62_m40c read a VOUT drift of -3.38 mV across its window (own bound 3 mV), with VCTRL falling from its 0.77 V start (CI run of commit 79c9234). Started at 0.755 V it reads 0.53 mV of VOUT drift and 0.97 mV of VCTRL drift, 79.0 % and 997.0 mV (``signoff sim`` at the slow corner). A start at 0.762 V lost the decoder's state in the transistor-level logic (EN_S2 and every role enable at 0 V at the end of the run, efficiency near zero), the flop artefact described above, so that deck remains sensitive to where a clock edge falls inside a time step.
