@@ -25,43 +25,46 @@ The ratio pins are set by the system. The select registers are clocked by the cl
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because the power units are not drawn yet. Figures are from a CI run of commit ea185ab (`.ci/run` on a clean clone, `signoff run` ended SIGNOFF FAIL after 1,634 s of spec runs, on items that signoff/pending now lists and on a planted fault that has since been replaced). The commits after it change the planted fault, drop the unsettled 5/7 row and edit documents and the open list; no circuit or bench deck changed. The minutes column is the wall time of the worst run of each bench in that CI run, with ten ngspice runs sharing eight cores, so it is an upper bound on CPU minutes. Peak memory is from `signoff sim` runs of the same decks.
+Figures are from a CI run of commit 819c70c (`.ci/run` on a clean clone with the shared lock beside it: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml after 2,237 s of spec runs and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 41 minutes and 285 CPU minutes on eight cores). Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The minutes column is the wall time of the slowest run of each bench in that CI run, with about ten ngspice runs sharing eight cores, so it is an upper bound on CPU minutes. Alone, one test-ratio run at typical took 5.2 CPU minutes with the extracted units and 4.7 with the unit schematics, which no longer carry wire loads (`signoff sim` under /usr/bin/time), at 0.96 GB of peak memory either way. Peak memory in the last column is from `signoff sim` runs of the same decks before the units were drawn.
 
 | bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | simulated | minutes | peak MB |
 |---|---|---|---|---|---|---|---|---|
-| function | function_typical, function | 983.3 mV | 973.4 mV | 1002.3 mV | met | 24 us from the supply ramp | 13.8 | 1056 |
-| function | function_settled (drift, last 3 us) | within 2 mV at one corner, -9.9 mV at the slow corner | | | open | | | |
-| efficiency | efficiency_typical, efficiency, efficiency_stretch | 76.3 % | 78.0 % | 70.5 % | met | about 5 us, whole periods from 1 us after the enable | 13.3 | 2370 |
-| efficiency | efficiency_vout, drift rows, efficiency_wrong | 1002.1 to 1004.9 mV, VOUT drift within 3.0 mV, 0 wrong | | | met | | | |
-| losses | losses_leakage | 0.002 uW | | 20.7 uW | met | block runs at the corner | about 4 | 1730 |
-| regulation | vout_light | 1001.3 mV | 1002.1 mV | 1015.7 mV | met, but unsettled at ff | own 50 uA operating point, then a step to 500 uA | 5.1 | 1055 |
-| regulation | vout_heavy | 990.7 mV | 1000.0 mV | 1001.6 mV | met | | | |
-| regulation | undershoot | 73.4 to 82.8 mV over the corners | | | met | | | |
-| regulation | light_settled, light trips | 0.5 mV and no trips at tt and ss | | 15.1 mV, one trip of each comparator | open at ff | | | |
-| quiescent | quiescent | 14.2 uA | | | met | 30 us near the VCO floor | 1.3 | 1053 |
+| function | function_typical, function | 971.9 mV | 978.9 mV | 992.0 mV | met | 24 us from the supply ramp | 17.1 | 1056 |
+| function | function_settled (drift, last 3 us) | 3.5 mV | 16.2 mV | 12.4 mV | open | | | |
+| efficiency | efficiency_typical, efficiency, efficiency_stretch | 77.3 % | 79.0 % | 69.1 % | met | about 5 us, whole periods from 1 us after the enable | 14.3 | 2370 |
+| efficiency | efficiency_vout, drift rows, efficiency_wrong | 997.0 to 1005.0 mV, VOUT drift within 1.8 mV, VCTRL within 1.9 mV, 0 wrong | | | met | | | |
+| losses | losses_leakage | 0.023 uW | 0.002 uW | 20.7 uW | met | block runs at the corner | about 4 | 1730 |
+| regulation | vout_light | 1001.6 mV | 1002.5 mV | 1010.6 mV | met, but a limit cycle at ff | own 50 uA operating point, then a step to 500 uA | 6.6 | 1055 |
+| regulation | vout_heavy | 997.0 mV | 1002.2 mV | 999.9 mV | met | | | |
+| regulation | undershoot | 71.0 mV | 77.2 mV | 79.0 mV | met | | | |
+| regulation | light_settled, light trips | -0.35 mV, no trips | -0.38 mV, no trips | 23.0 mV, one trip of each comparator | open at ff | | | |
+| regulation | heavy_settled, heavy trips | -0.84 mV, no trips | -0.09 mV, no trips | -0.23 mV, no trips | met | | | |
+| quiescent | quiescent | 14.2 uA | | | met | 30 us near the VCO floor | 2.8 | 1053 |
 | quiescent | quiescent_wrong | 3 wrong (roles not yet enabled) | | | open | | | |
-| test_ratio | ratio_1_7 | 2.1 to 4.0 mV over the corners | | | met | 10 us, 5 us phases at 10 MHz | 4.8 | 1050 |
-| test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -1.2 to 1.4 mV over the corners | | | met | | | |
-| test_ratio | ratio_6_7 | -3.6 to -3.4 mV over the corners | | | met | | | |
-| test_ratio | ratio_2_7_slow | | 1.7 mV | | met | | | |
-| setpoint | vout_mismatch (20 samples) | 995.8 to 1005.8 mV | | | met | DC search | 0.5 | 119 |
-| test_path | test_path, test_path_mismatch (30 samples) | 1.1 to 5.0 mV over the corners, 7.9 mV worst sample | | | met | DC sweeps | 0.2 | 76 |
+| test_ratio | ratio_1_7 | 2.0 mV | 2.0 mV | 3.7 mV | met | 10 us, 5 us phases at 10 MHz | 7.7 | 957 |
+| test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -1.2 to 1.2 mV over the corners | | | met | | | |
+| test_ratio | ratio_6_7 | -3.7 mV | -3.8 mV | -3.6 mV | met | | | |
+| test_ratio | ratio_2_7_slow | | 3.1 mV | | met | | | |
+| setpoint | vout_mismatch (20 samples) | 995.7 to 1005.8 mV | | | met | DC search | 0.6 | 119 |
+| test_path | test_path, test_path_mismatch (30 samples) | 1.1 mV, 7.9 mV worst sample | 2.9 mV | 5.0 mV | met | DC sweeps | 0.4 | 76 |
 | buffer_loop | buffer_pm | 61.3 to 78.7 deg over the corners and nodes | | | met | AC | < 0.1 | 16 |
-| ea_loop | ea_pm | 66.0 to 70.2 deg over the corners | | | met | AC | 0.5 | 146 |
-| bias_startup | bias_startup | 1.000 at every corner | | | met | 10 us and 1 ms ramps | 2.2 | 109 |
-| idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | DC | 0.1 | 1412 |
-| droop_trip | droop_trip, droop_trip_mismatch | 947.3 mV, 940.2 to 956.2 mV over 20 samples | 946.7 mV | 949.1 mV | open | 26 us ramp | 0.6 | 113 |
-| over_trip | over_trip, over_trip_mismatch | 1046.7 mV, 1038.1 to 1056.7 mV over 20 samples | 1047.1 mV | 1044.3 mV | open | ramp | 0.3 | 121 |
-| por | por_release, por_delay | 1.155 to 1.434 V, 0.69 to 1.54 us over the corners and ramps | | | met | 1 us and 1 ms ramps | 0.2 | 57 |
-| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | 187 clocks at 25 MHz | 4.3 | 1610 |
-| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | 187 clocks | 0.3 | 191 |
+| ea_loop | ea_pm | 66.0 to 70.2 deg over the corners | | | met | AC | 0.9 | 146 |
+| bias_startup | bias_startup | 1.000 at every corner | | | met | 10 us and 1 ms ramps | 3.4 | 109 |
+| idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | DC | 0.3 | 1412 |
+| droop_trip | droop_trip, droop_trip_mismatch | 947.3 mV, 940.2 to 956.2 mV over 20 samples | 946.7 mV | 949.1 mV | open | 26 us ramp | 0.9 | 113 |
+| over_trip | over_trip, over_trip_mismatch | 1046.7 mV, 1038.1 to 1056.7 mV over 20 samples | 1047.1 mV | 1044.3 mV | open | ramp | 0.5 | 121 |
+| por | por_release, por_delay | 1.155 to 1.434 V, 0.69 to 1.54 us over the corners and ramps | | | met | 1 us and 1 ms ramps | 0.4 | 57 |
+| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | 187 clocks at 25 MHz | 8.3 | 1610 |
+| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | 187 clocks | 0.5 | 191 |
 | logic_reset | logic_reset | 0 unknown | | | met | Icarus | | |
+| unit_loss | unit_loss_main (Magic's extracted unit) | 19.4 uW | 16.7 uW | 27.4 uW | met | 48 periods at 4.3 MHz | under 1 | 104 |
+| unit_loss | unit_loss_hv (Magic's extracted unit) | 33.7 uW | 48.4 uW | 27.8 uW | met | | | |
 
-Every whole-converter bench also prints wrong_outputs, the count of logic outputs that differ from the decoding of the code on the pins at the end of the run. It read 0 in function, efficiency, regulation and every test ratio, and 3 in quiescent. The model rows, the sequencer's own bench and the flow rows have no bench yet. Everything open is listed in signoff/pending.
+Every whole-converter bench also prints wrong_outputs, the count of logic outputs that differ from the decoding of the code on the pins at the end of the run. It read 0 in function, efficiency, regulation and every test ratio, and 3 in quiescent. The model rows, the sequencer's own bench and the flow rows have no bench yet. Everything open is listed in signoff/pending. The logic_gates bench, whose deck holds no power unit, took 8.3 minutes of wall time against 4.3 in the CI run before the units were drawn, so the load on the machine differed between the two runs and the minutes are not a measure of the extraction's cost.
 
-The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (schematic, `signoff sim` runs) is 74.0 uW of drive at typical, 70.3 at the slow corner and 95.9 at the fast corner, with plates 11 to 13 uW, controller 16 to 30 uW and logic 3 to 5 uW. Its own sum gives 77.1, 78.2 and 71.0 %, within 0.4 points of the efficiency bench.
+The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (same CI run, extracted units) is 66.3 uW of drive at typical, 60.5 at the slow corner and 88.1 at the fast corner, with plates 9.7, 9.3 and 11.0 uW, controller 26.0, 20.1 and 38.1 uW and logic 3.0, 2.6 and 4.6 uW. Its own sum gives 77.5, 79.1 and 71.2 %, within 2.1 points of the efficiency bench.
 
-The efficiency deck keeps the logic as kit-cell transistors and runs at the default tolerances with trtol=1, because under the whole-converter tolerances a VCO edge inside one time step flipped the flops' internal nodes and the decoder restarted its sequence. The typical corner runs the deck twice, once for efficiency_typical and once for the rows held at VDD 1.8 V. Function, efficiency, test_ratio and the transistor-level logic bench are over their CPU budgets (function 12, efficiency 10, test_ratio 4 per ratio, logic bench 2 minutes).
+The efficiency deck keeps the logic as kit-cell transistors and runs at the default tolerances with trtol=1, because under the whole-converter tolerances a VCO edge inside one time step flipped the flops' internal nodes and the decoder restarted its sequence. Function, efficiency, test_ratio and the transistor-level logic bench are over their CPU budgets (function 12, efficiency 10, test_ratio 4 per ratio, logic bench 2 minutes).
 
 ## Drawn power units
 
