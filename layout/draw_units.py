@@ -98,7 +98,7 @@ class Device:
     def well_margin(self):
         return 0.33 if self.thick else 0.18
 
-    def draw(self, sheet, x, y, drain_bus=True, source_bus=False):
+    def draw(self, sheet, x, y, source_bus=False):
         top = y + self.finger
         right = x + self.diff_width
         sheet.box("diff", x, y, right, top)
@@ -138,11 +138,10 @@ class Device:
 
         # buses over the diff: drain above, source below when the source leaves the ring
         split = y + self.finger / 2 if source_bus else y
-        if drain_bus:
-            low = split + 0.2 if source_bus else y + 0.1
-            self.drain = sheet.box("met2", x, low, right, top - 0.15)
-            for strip in drains:
-                sheet.cuts("via1", strip[0] + 0.07, low + 0.085, strip[2] - 0.07, top - 0.235)
+        low = split + 0.2 if source_bus else y + 0.1
+        self.drain = sheet.box("met2", x, low, right, top - 0.15)
+        for strip in drains:
+            sheet.cuts("via1", strip[0] + 0.07, low + 0.085, strip[2] - 0.07, top - 0.235)
         if source_bus:
             self.source = sheet.box("met2", x, y + 0.1, right, split - 0.2)
             for strip in sources:
@@ -209,8 +208,8 @@ def mim(sheet, left, bottom):
     island = (left - 5.0, bottom, left - 2.0, top)
     plate3 = sheet.box("met3", island[0] - 0.5, bottom - 0.14, right + 0.14, top + 0.14)
     sheet.via("met3", "met5", *island)
-    plate5 = sheet.box("met5", island[0] - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
-    return plate3, plate4, plate5
+    sheet.box("met5", island[0] - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
+    return plate3, plate4
 
 
 # each slot: switch, pull-down and pull-up of its driver, and the rails of the switch ring, the
@@ -324,7 +323,7 @@ def draw_unit(name):
         sheet.label("met3", terminal, *wire)
 
     mim_left, mim_bottom = 10.0, route_y + 7.0
-    plate3, plate4, plate5 = mim(sheet, mim_left, mim_bottom)
+    plate3, plate4 = mim(sheet, mim_left, mim_bottom)
     for switch_name, switch in drains.items():
         drain = switch.drain
         if switch_name[1] == "B":
