@@ -25,7 +25,7 @@ The ratio pins are set by the system. The select registers are clocked by the cl
 
 ## Results
 
-Figures are from a CI run of commit 819c70c (`.ci/run` on a clean clone with the shared lock beside it: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml after 2,237 s of spec runs and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 41 minutes and 285 CPU minutes on eight cores). Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The minutes column is the wall time of the slowest run of each bench in that CI run, with about ten ngspice runs sharing eight cores, so it is an upper bound on CPU minutes. Alone, one test-ratio run at typical took 5.2 CPU minutes with the extracted units and 4.7 with the unit schematics, which no longer carry wire loads (`signoff sim` under /usr/bin/time), at 0.96 GB of peak memory either way. Peak memory in the last column is from `signoff sim` runs of the same decks before the units were drawn.
+Figures are from a CI run of commit 819c70c (`.ci/run` on a clean clone with the shared lock beside it: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml after 2,237 s of spec runs and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 41 minutes and 285 CPU minutes on eight cores). A second clean-clone run of commit 8adc502, whose layout script draws the same GDS, gave the same figures in 1,734 s of spec runs, 32 minutes and 221 CPU minutes, with the slowest runs at 14.2 minutes for function, 13.1 for efficiency, 6.0 for logic_gates and 5.2 for test_ratio. Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The minutes column is the wall time of the slowest run of each bench in that CI run, with about ten ngspice runs sharing eight cores, so it is an upper bound on CPU minutes. Alone, one test-ratio run at typical took 5.2 CPU minutes with the extracted units and 4.7 with the unit schematics, which no longer carry wire loads (`signoff sim` under /usr/bin/time), at 0.96 GB of peak memory either way. Peak memory in the last column is from `signoff sim` runs of the same decks before the units were drawn.
 
 | bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | simulated | minutes | peak MB |
 |---|---|---|---|---|---|---|---|---|
