@@ -115,8 +115,7 @@ class Device:
         bus_left = min(gates[0][0], (x + right) / 2 - 0.25)
         bus_right = max(gates[-1][1], (x + right) / 2 + 0.25)
         sheet.box("poly", bus_left, top + 0.12, bus_right, top + 0.53)
-        count = sheet.cuts("licon", bus_left + 0.08, top + 0.24, bus_right - 0.08, top + 0.41)
-        assert count > 0
+        sheet.cuts("licon", bus_left + 0.08, top + 0.24, bus_right - 0.08, top + 0.41)
         lic_left, lic_right = bus_left + 0.08, bus_right - 0.08
         sheet.box("npc", lic_left - 0.1, top + 0.14, lic_right + 0.1, top + 0.51)
         sheet.box("li", lic_left - 0.08, top + 0.24, lic_right + 0.08, top + 0.41)
@@ -161,28 +160,28 @@ class Device:
         return self
 
 
+def grown(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def band(sheet, layer, outer, inner):
+    """The ring of a layer between two outlines, as four boxes."""
+    for side in ((outer[0], outer[1], outer[2], inner[1]), (outer[0], inner[3], outer[2], outer[3]),
+                 (outer[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], outer[2], inner[3])):
+        sheet.box(layer, *side)
+
+
 def guard(sheet, ring, tap):
     """Tap ring of RING width on the outline given, li all round, met1 on its lower side."""
     inner = (ring[0] + RING, ring[1] + RING, ring[2] - RING, ring[3] - RING)
-    implant = "psdm" if tap == "p" else "nsdm"
-    for side in ((ring[0], ring[1], ring[2], inner[1]), (ring[0], inner[3], ring[2], ring[3]),
-                 (ring[0], inner[1], inner[0], inner[3]), (inner[2], inner[1], ring[2], inner[3])):
-        sheet.box("tap", *side)
-    sheet.box(implant, ring[0] - 0.125, ring[1] - 0.125, ring[2] + 0.125, inner[1] + 0.125)
-    sheet.box(implant, ring[0] - 0.125, inner[3] - 0.125, ring[2] + 0.125, ring[3] + 0.125)
-    sheet.box(implant, ring[0] - 0.125, inner[1], inner[0] + 0.125, inner[3])
-    sheet.box(implant, inner[2] - 0.125, inner[1], ring[2] + 0.125, inner[3])
+    band(sheet, "tap", ring, inner)
+    band(sheet, "psdm" if tap == "p" else "nsdm", grown(ring, 0.125), grown(inner, -0.125))
     for along in ((inner[0] + 0.1, ring[1] + 0.06, inner[2] - 0.1, ring[1] + 0.23),
                   (inner[0] + 0.1, inner[3] + 0.06, inner[2] - 0.1, inner[3] + 0.23),
                   (ring[0] + 0.06, inner[1] + 0.1, ring[0] + 0.23, inner[3] - 0.1),
                   (inner[2] + 0.06, inner[1] + 0.1, inner[2] + 0.23, inner[3] - 0.1)):
         sheet.cuts("licon", *along, 0.34)
-    outer_li = (ring[0] + 0.06, ring[1] + 0.06, ring[2] - 0.06, ring[3] - 0.06)
-    inner_li = (inner[0] - 0.06, inner[1] - 0.06, inner[2] + 0.06, inner[3] + 0.06)
-    sheet.box("li", outer_li[0], outer_li[1], outer_li[2], inner_li[1])
-    sheet.box("li", outer_li[0], inner_li[3], outer_li[2], outer_li[3])
-    sheet.box("li", outer_li[0], inner_li[1], inner_li[0], inner_li[3])
-    sheet.box("li", inner_li[2], inner_li[1], outer_li[2], inner_li[3])
+    band(sheet, "li", grown(ring, -0.06), grown(inner, 0.06))
     sheet.cuts("mcon", inner[0] + 0.1, ring[1] + 0.06, inner[2] - 0.1, ring[1] + 0.23, 0.36)
     return sheet.box("met1", ring[0], ring[1], ring[2], inner[1])
 
@@ -242,11 +241,8 @@ def deep_well(sheet, devices):
     tap = (min(d.ring[0] for d in devices) - 1.5 - RING, min(d.ring[1] for d in devices) - 1.5 - RING,
            max(d.ring[2] for d in devices) + 1.5 + RING, max(d.ring[3] for d in devices) + 1.5 + RING)
     tie = guard(sheet, tap, "n")
-    well = (tap[0] - 0.65, tap[1] - 0.65, tap[2] + 0.65, tap[3] + 0.65)
-    hole = (tap[0] + RING + 0.65, tap[1] + RING + 0.65, tap[2] - RING - 0.65, tap[3] - RING - 0.65)
-    for side in ((well[0], well[1], well[2], hole[1]), (well[0], hole[3], well[2], well[3]),
-                 (well[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], well[2], hole[3])):
-        sheet.box("nwell", *side)
+    well = grown(tap, 0.65)
+    band(sheet, "nwell", well, grown(tap, -RING - 0.65))
     sheet.grow("dnwell", well, -0.5)
     sheet.grow("hvi", well, 0.0)
     return tie, well

@@ -34,7 +34,7 @@ def merge(text):
     lines = text.split("\n")
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no subcircuit in the netlist")
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = 0
     for line in lines:
         words = line.split()
@@ -59,7 +59,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source, "fingers": 0,
                            **{name: 0.0 for name in GEOMETRY}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         if drain != group["drain"]:
