@@ -11,7 +11,7 @@ DECODER := build/rtl/wr_decoder.spice
 COSIM := build/rtl/wr_decoder_cosim.spice
 TABLE := build/rtl/wr_decoder_table.txt
 
-.PHONY: all build decoder layout units pictures startup check test-decoder test-figures test-layout signoff crossings clean
+.PHONY: all build decoder layout units pictures startup check test-decoder test-figures test-layout signoff crossings costs clean
 
 all: build
 
@@ -77,6 +77,10 @@ check: test-decoder test-figures test-layout signoff
 # each block's shortest bench at the crossings, outside CI; figures in build/crossings
 crossings: build
 	sh scripts/crossings.sh build/crossings
+
+# CPU minutes and peak memory of single bench runs, outside CI; table in build/costs
+costs: build
+	sh scripts/bench_cost.sh build/costs
 
 clean:
 	rm -rf build

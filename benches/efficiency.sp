@@ -94,6 +94,7 @@ save vout vdd_pin vsupply#branch xdut.xcore.vctrl xdut.xcore.ph1
 save xdut.en_s2 xdut.en_s1 xdut.en_nm xdut.en_sx xdut.en_nx xdut.x2_vdd xdut.x2_vss xdut.x2_nm xdut.x1_vdd xdut.x1_vss xdut.x1_nm xdut.xl_vdd xdut.xl_vss xdut.xl_nm xdut.xm_vdd xdut.xm_vss xdut.byp xdut.mode xdut.wneg_nx xdut.wpos_nx xdut.hn_vout xdut.hp_vout xdut.hn_out1 xdut.hp_out1 xdut.hn_nm xdut.hp_nm xdut.hn_x2 xdut.hp_x2 xdut.hn_x1 xdut.hp_x1 xdut.hn_xl xdut.hp_xl ratio_err xdut.tap0 xdut.tap1
 * a flop at the slow corner loaded a clock late with the default 10 ns maximum step
 tran 2n $&stop_time
+wrdata waves.txt v(vout) v(xdut.xcore.vctrl) v(xdut.en_s2) v(xdut.xcore.ph1)
 
 * whole periods of PH1 from the first rising edge a settling time after the enable to the last one of the run
 meas tran enable_time when v(xdut.en_s2)=$&half_vdd rise=1
@@ -106,6 +107,8 @@ let periods = floor((window_stop - window_start)/period + 0.5)
 let tail_from = window_stop - 2.5*period
 meas tran tail_start when v(xdut.xcore.ph1)=$&half_vdd rise=1 td=$&tail_from
 meas tran mean_vout avg v(vout) from=$&window_start to=$&window_stop
+meas tran lowest_vout min v(vout) from=$&window_start to=$&window_stop
+meas tran highest_vout max v(vout) from=$&window_start to=$&window_stop
 let output_power = v(vout)*250u*(1 + tanh(20*(v(xdut.en_s2) - $&half_vdd)))
 let input_power = -v(vdd_pin)*i(vsupply)
 meas tran mean_output_power avg output_power from=$&window_start to=$&window_stop
@@ -124,6 +127,10 @@ let periods_read = periods
 echo "eff_pct = $&eff_pct"
 echo "vout_eff_mv = $&vout_eff_mv"
 echo "vout_drift_mv = $&vout_drift_mv"
+let vout_min_mv = 1000*lowest_vout
+let vout_max_mv = 1000*highest_vout
+echo "vout_min_mv = $&vout_min_mv"
+echo "vout_max_mv = $&vout_max_mv"
 echo "vctrl_drift_mv = $&vctrl_drift_mv"
 echo "vctrl_mv = $&vctrl_mv"
 let enable_us = 1e6*enable_time

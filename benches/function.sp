@@ -84,6 +84,7 @@ set num_threads=1
 set xtrtol=7
 save vout vdd_pin xdut.clk xdut.xcore.vctrl xdut.xcore.boost xdut.xcore.xovr.tripped xdut.por_n
 tran 2n $&tstop uic
+wrdata waves.txt v(vout) v(xdut.xcore.vctrl) v(xdut.xcore.boost) v(xdut.xcore.xovr.tripped)
 
 * last whole switching periods, split in two halves for the drift
 let window_end = $&tstop
@@ -112,6 +113,14 @@ if vout_first < 0 or vout_second < 0 or vctrl_first < 0 or vctrl_second < 0
   echo "function: no mean of vout or vctrl"
   quit 1
 end
+let vout_lowest = -1
+let vout_highest = -1
+meas tran vout_lowest min v(vout) from=$&first_edge to=$&last_edge
+meas tran vout_highest max v(vout) from=$&first_edge to=$&last_edge
+let vout_min_mv = 1000*vout_lowest
+let vout_max_mv = 1000*vout_highest
+echo "vout_min_mv = $&vout_min_mv"
+echo "vout_max_mv = $&vout_max_mv"
 let vout_mv = 1000*(vout_first*(middle_edge - first_edge) + vout_second*(last_edge - middle_edge))/(last_edge - first_edge)
 let vout_drift_mv = 1000*(vout_second - vout_first)
 let vctrl_drift_mv = 1000*(vctrl_second - vctrl_first)

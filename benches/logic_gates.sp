@@ -132,16 +132,15 @@ XW_tap1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=4.81 l=4.81
 XW_ratio_err ratio_err vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 * KLU and the whole-converter tolerances took half the CPU of the defaults on a 1.5 us run at the slow corner
-.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10
+.options klu reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=15
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 en_s2 en_s1 en_nm en_sx en_nx x2_vdd x2_vss x2_nm x1_vdd x1_vss x1_nm xl_vdd xl_vss xl_nm xm_vdd xm_vss byp mode wneg_nx wpos_nx hn_vout hp_vout hn_out1 hp_out1 hn_nm hp_nm hn_x2 hp_x2 hn_x1 hp_x1 hn_xl hp_xl ratio_err tap0 tap1
-* With a 10 ns maximum step a flop at the slow corner captured a clock late,
-* so the step is held to 2 ns.
-tran 10n 7480n 0 2n
+* with a 10 ns maximum step a flop at the slow corner captured a clock late
+tran 10n 7480n 0 4n
 wrdata logic_gates.data ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 en_s2 en_s1 en_nm en_sx en_nx x2_vdd x2_vss x2_nm x1_vdd x1_vss x1_nm xl_vdd xl_vss xl_nm xm_vdd xm_vss byp mode wneg_nx wpos_nx hn_vout hp_vout hn_out1 hp_out1 hn_nm hp_nm hn_x2 hp_x2 hn_x1 hp_x1 hn_xl hp_xl ratio_err tap0 tap1
 .endc
 .end

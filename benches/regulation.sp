@@ -104,6 +104,7 @@ set num_threads=1
 set xtrtol=7
 save vout xdut.en_s2 xdut.clk xdut.xcore.vctrl xdut.xcore.boost xdut.xcore.xovr.tripped
 tran 10n $&stop_time
+wrdata waves.txt v(vout) v(xdut.xcore.vctrl) v(xdut.xcore.boost) v(xdut.xcore.xovr.tripped)
 
 * array enable and load step
 let enabled = -1
@@ -156,6 +157,12 @@ foreach window 1 2
   end
   let vout_mean = (vout_first*(middle_edge - first_edge) + vout_second*(last_edge - middle_edge))/(last_edge - first_edge)
   let vout_drift = 1000*(vout_second - vout_first)
+  let vout_lowest = -1
+  let vout_highest = -1
+  meas tran vout_lowest min v(vout) from=$&first_edge to=$&last_edge
+  meas tran vout_highest max v(vout) from=$&first_edge to=$&last_edge
+  let vout_min_mv = 1000*vout_lowest
+  let vout_max_mv = 1000*vout_highest
   let vctrl_drift = 1000*(vctrl_second - vctrl_first)
 
   * comparator trips inside the window, which must be none once settled
@@ -178,6 +185,8 @@ foreach window 1 2
   end
   echo "$load window: $&first_edge to $&last_edge s, vout drift $&vout_drift mV, vctrl drift $&vctrl_drift mV"
   echo "{$load}_vout_drift_mv = $&vout_drift"
+  echo "{$load}_vout_min_mv = $&vout_min_mv"
+  echo "{$load}_vout_max_mv = $&vout_max_mv"
   echo "{$load}_vctrl_drift_mv = $&vctrl_drift"
   echo "{$load}_vctrl_v = $&vctrl_second"
   echo "{$load}_clock_mhz = $&clock_mhz"

@@ -69,7 +69,8 @@ set num_threads=1
 * 15 took a third less CPU than 7 at the slow corner and moved the settled errors by 0.02 mV
 set xtrtol=15
 save vout vdd_pin xdut.xcore.nx xdut.xcore.vneg xdut.xcore.vpos
-tran 2n $&stop_time
+* a 10 ns step ceiling instead of 2 ns took a fifth less CPU at typical and moved the settled errors by 0.1 mV
+tran 2n $&stop_time 0 10n
 
 * settled windows before the pulse and at the end
 let above_start = $&pulse_time - $&window

@@ -57,7 +57,7 @@ With XSPICE bridges in the deck, ngspice lowers trtol from 7 to 1 for the whole 
 
 Flop timing in the transistor-level logic bench
 -----------------------------------------------
-With ngspice's default maximum step of 10 ns, a transistor-level flop at the slow corner loaded a clock late and four outputs read wrong. The logic bench holds the step to 2 ns.
+With ngspice's default maximum step of 10 ns, a transistor-level flop at the slow corner loaded a clock late and four outputs read wrong. The logic bench holds the step to 4 ns.
 
 Bridges of the co-simulated logic
 ---------------------------------
@@ -122,7 +122,13 @@ The included initial state presets NX only for the codes whose rails it decodes 
 
 Tolerances of the long benches
 ------------------------------
-The test-ratio deck runs at ``xtrtol=15``. At the slow corner 6/7 took 177 s instead of 264 s and the two settled errors moved by 0.02 mV or less. With the larger HV units the phases are 5 us, and the largest gap between the two settled errors is 0.60 mV (2/7 at the slow corner). The transistor-level logic bench takes KLU and the whole-converter tolerances, which cut a 1.5 us run at the slow corner from 114 to 58 s, with the 2 ns maximum step and all twenty codes kept.
+The test-ratio deck runs at ``xtrtol=15``. At the slow corner 6/7 took 177 s instead of 264 s and the two settled errors moved by 0.02 mV or less. With the larger HV units the phases are 5 us, and the largest gap between the two settled errors is 0.60 mV (2/7 at the slow corner). The transistor-level logic bench takes KLU and the whole-converter tolerances, which cut a 1.5 us run at the slow corner from 114 to 58 s, with all twenty codes kept.
+
+Two later cuts came from the step ceiling. At ss_1v62_m40c the logic bench took 8,241 time points with a 2 ns ceiling, 6,705 with 4 ns and 6,181 with 4 ns and trtol=15, each with no wrong output, and 6,098 with 10 ns, where six outputs read wrong. The bench now runs at 4 ns and trtol=15 and reads 0 wrong outputs at tt, ss and ff with 6,181 to 6,337 points. A point costs about 4.3 Newton iterations of 12.5 ms, most of it in the device load of about 3,500 kit transistors, and setting up the deck takes about 30 s, so the twenty codes at ten clocks each cannot fit the 2 CPU minutes of a logic bench at this deck size. The test-ratio deck went from a 2 ns to a 10 ns ceiling, which cut 3/5 at typical from 8,459 to 5,942 points and 6/7 at the slow corner from 8,161 to 5,662, and moved the settled errors by 0.1 and 0.4 mV (``signoff sim`` and copies of its decks, extracted units).
+
+Efficiency deck tolerances
+--------------------------
+Copies of the efficiency deck at ss_1v62_m40c with trtol=3 and trtol=2 took 5,110 and 6,234 time points against 8,511 at trtol=1, but the transistor logic did not keep its sequence. The RTL raises EN_S2 on the eighth clock after the power-on reset releases (Icarus, 3/5). At trtol=1 the deck raises it on the ninth clock, at trtol=3 on the seventh and at trtol=2 on the fifth, and at trtol=2 it fell again at 3.6 us and the VOUT drift read -8.4 mV. At typical trtol=3 enabled the roles at 0.67 us instead of 1.34 us and the drift read -4.2 mV. The deck stays at trtol=1 and about 12 CPU minutes at the slow corner, above the plan's 10. The one-clock difference at trtol=1 is not understood, and the deck does not yet check the clock count.
 
 Leakage of the standard pmos at 125 C
 -------------------------------------
