@@ -21,11 +21,27 @@ XMPCD control control diode_ceiling VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 
 XMPCM nbias control ceiling VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * frequency ceiling
-* both mirror branches stop at 1.35 IB, which holds the maximum between 25 and 40 MHz over the corners.
-* the diode branch carries its own limiter so the mirror stays exact below the ceiling, and above it
-* the control node falls and leaves the output limiter alone in charge
-XMPLD diode_ceiling IB VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.57 as=1.57 pd=11.38 ps=11.38
-XMPLM ceiling IB VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.57 as=1.57 pd=11.38 ps=11.38
+* both mirror branches stop at 14/3 of the ceiling reference. the diode branch carries its own limiter
+* so the mirror stays exact below the ceiling, and above it the control node falls and leaves the output
+* limiter alone in charge
+* unit fingers of the diode's width, because a ratio across the kit's width bins moves with the corner
+XMPLD diode_ceiling ceiling_bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
+XMPLM ceiling ceiling_bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
+
+* ceiling reference
+* IB follows the bias resistor's corner and rises about 50 % from cold to hot. the ceiling takes instead
+* the weak-inversion gap between XMNDN and XMNDG across a triode lvt pair gated by VDD, which follows IB
+* only through a logarithm and rises with VDD about as the ring's charge per period does
+* stacked pair passes about half of IB
+XMPDT density_top IB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDN density IB density_top VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDN density density VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* four fingers of XMNDN's width
+XMNDG ceiling_bias density degenerate VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.16 ps=25.74
+* about 0.27 uA at typical
+XMNT1 degenerate VDD degenerate1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNT2 degenerate1 VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPCB ceiling_bias ceiling_bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * starve bias
 XMNBD nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
