@@ -3,7 +3,7 @@ Design notes
 
 Simulation cost of the whole converter
 --------------------------------------
-A start-up run at typical took 63 CPU minutes for 12 us. The VCO ran near 86 MHz while the droop comparator held BOOST, and every period switches twelve power units, ten phase gates and the clocked decoder flops. Both branches of the VCO's control mirror now pass through a PMOS limiter set from the bias current (1.35 times IB), which holds the maximum, boost included, at 34.6 MHz at typical, 27.5 MHz at the slow corner and 34.4 MHz at the fast corner (vco_tb). At the crossings the maximum spans 23.8 MHz (fast devices, -40 C, 1.98 V) to 47 MHz (slow devices, 125 C, 1.62 V), because the bias current rises about 50 % from cold to hot. A ceiling current with a lower temperature coefficient is still needed there.
+A start-up run at typical took 63 CPU minutes for 12 us. The VCO ran near 86 MHz while the droop comparator held BOOST, and every period switches twelve power units, ten phase gates and the clocked decoder flops. Both branches of the VCO's control mirror now pass through a PMOS limiter, which holds the maximum, boost included, between 25 and 40 MHz (see the VCO ceiling below).
 
 The logic is co-simulated in every whole-converter deck except the efficiency deck, which cut a deck from 3,445 to about 1,470 kit instances and its set-up from 208 s to about 12 s.
 
@@ -160,7 +160,7 @@ In a 30-seed run of the amplifier alone the input pair gave 3.4 mV of a 4.0 mV o
 
 Crossings
 ---------
-``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run on the cells of commit ea185ab found these. The VCO maximum reads 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode and the regulation runs at 1.77 and 1.78 V with slow devices were not run.
+``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run on the cells of commit ea185ab found these. The VCO maximum read 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz, which the VCO ceiling below mends. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode and the regulation runs at 1.77 and 1.78 V with slow devices were not run.
 
 Drawn power units
 -----------------
@@ -183,3 +183,11 @@ The unit_loss bench runs one unit from VDD into 125 uA at 4.3 MHz with B2 on VSS
 Efficiency window at the slow corner with the drawn units
 ---------------------------------------------------------
 With the extracted units the efficiency run at ss_1v62_m40c read a VOUT drift of -3.38 mV across its window (own bound 3 mV), with VCTRL falling from its 0.77 V start (CI run of commit 79c9234). Started at 0.755 V it reads 0.53 mV of VOUT drift and 0.97 mV of VCTRL drift, 79.0 % and 997.0 mV (``signoff sim`` at the slow corner). A start at 0.762 V lost the decoder's state in the transistor-level logic (EN_S2 and every role enable at 0 V at the end of the run, efficiency near zero), the flop artefact described above, so that deck remains sensitive to where a clock edge falls inside a time step.
+
+VCO ceiling
+-----------
+The ceiling was a copy of IB through the PMOS limiters, and IB follows the bias resistor's corner as well as temperature. At the corners of run_corner.sh (high passives with slow devices, low passives with fast devices) vco_tb read a maximum of 23.9 MHz at the slow corner and 42.6 MHz at the fast corner, where the frequency also fell above 1.2 V of VCTRL, and 29.2 to 51.4 MHz at the crossings. The resistor corner and temperature each move IB by about 1.4 times, and the ring's frequency per microampere falls about 1.2 times from 1.62 to 1.98 V. The figures of 27.5 and 34.4 MHz given earlier came from runs with typical passives.
+
+A MOS current at full gate drive follows temperature and supply far too strongly (35 to 64 MHz over the corners and crossings), sums of IB with such currents spread at best 1.47 times, and a self-biased MOS reference without IB falls too much when hot (1.49 times). The limiters now copy a local reference. Half of IB runs through an nfet diode, a device four times wider sits on the same gate, and their weak-inversion gap (50 mV cold to 105 mV hot) is dropped across a triode lvt pair gated by VDD, which passes about 0.27 uA at typical. That current depends on IB only through a logarithm and rises with VDD about as the ring's charge per period does. Limiters and their diode use unit fingers of one width, because a copy ratio across the kit's width bins moved by about 10 % with the corner and hid the true spread.
+
+vco_tb then reads a maximum of 33.9, 26.5 and 33.3 MHz at tt, ss and ff and 29.6 to 37.8 MHz at the five crossings, with the floors and the curve below 1.0 V of VCTRL unchanged within about 1 %. The VCO draws about 0.8 uA more at 10 MHz at typical. The reference node charges slowly, so after a 1 us supply ramp the VCO reaches its ceiling about 1.3 us later. In the start-up bench (``signoff sim``, extracted units) VOUT then read 980.2, 979.9 and 998.3 mV at tt, ss and ff against 971.9, 978.9 and 992.0 mV before, with drifts of 5.3, -24.9 and -24.0 mV in the last 3 us and two droop trips in that window at typical, so start-up ends in another phase of its unsettled recovery. The undershoot at the fast corner rose from 79.0 to 82.5 mV because the ceiling there fell from 42.6 to 33.3 MHz.

@@ -4,7 +4,7 @@
 set -u
 folder=$(readlink -f "${1:-build/costs}")
 root=$(readlink -f "$(dirname "$0")/..")
-jobs=${JOBS:-6}
+jobs=${JOBS:-4}
 config=${CONFIG:-signoff/wensley_rail.toml}
 mkdir -p "$folder"
 command -v /usr/bin/time >/dev/null 2>&1 || { echo "bench_cost: /usr/bin/time is missing" >&2; exit 1; }

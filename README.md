@@ -81,6 +81,31 @@ Every whole-converter bench takes the extracted units (capacitance only), with t
 
 Every analog block is a transistor-level subcircuit on the kit. The ratio logic (decoder, select registers and test sequencer) is synthesised to sky130_fd_sc_hd cells and simulated at two levels. The logic_gates bench runs the gate netlist as kit cell transistors at every corner and compares every output with the decoding for the seventeen ratios and three invalid codes. Every other whole-converter bench runs the same netlist in Icarus through ngspice's d_cosim, behind adc bridges with one threshold at half the corner's VDD, and its output buffer cells stay transistors behind dac bridges, so every control input of the array is driven by a real cell. These benches print unknown_outputs, the count of logic outputs left unknown at the end of the run. The efficiency bench keeps the logic as cell transistors, so that its supply current counts. Closed-loop and test-mode benches start from an initial state near their operating point (benches/include/initial_state.spice), with the power-on reset asserted for its last 0.5 us.
 
+## Simulation cost
+
+CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d5b0 (each run under `signoff sim` and /usr/bin/time, four side by side while other ngspice runs shared the eight cores, so the CPU minutes are those of a loaded machine, as in CI). The budget is the plan's per run at the worst corner. The whole `.ci/run` is budgeted at 240 CPU minutes. The sampled benches ran at typical with two samples, so their line covers three runs.
+
+| bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | budget | peak GB |
+|---|---|---|---|---|---|
+| function | 13.6 | 8.4 | 18.1 | 12 | 0.91 |
+| efficiency | 14.7 | 14.0 | 13.9 | 10 | 2.26 |
+| regulation | 5.0 | 5.8 | 7.0 | 8 | 0.91 |
+| quiescent | 2.0 | | | 5 | 0.91 |
+| test_ratio | 3.3 (3/5) | 2.5 to 5.3 (1/2, 6/7, 2/7) | 6.4 (1/7) | 4 | 0.91 |
+| logic_gates | 4.7 | 4.8 | 4.8 | 2 | 1.53 |
+| losses | 3.4 | 3.1 | 3.2 | | 1.65 |
+| setpoint, three runs | 0.6 | | | 0.5 a sample | 0.12 |
+| test_path, three runs | 0.5 | | | 0.5 a sample | 0.10 |
+| droop_trip, three runs | 1.3 | | | 0.5 a sample | 0.12 |
+| over_trip, three runs | 0.7 | | | 0.5 a sample | 0.11 |
+| ea_loop | | 0.6 | | 2 | 0.15 |
+| logic_cosim | | 0.4 | | 2 | 0.19 |
+| por | | 0.3 | | 2 | 0.10 |
+| idle_wells | | | 0.3 | 2 | 1.20 |
+| bias_startup | | 0.1 | | 2 | 0.11 |
+
+The test-ratio runs above used 5 us phases at every corner. They now run 3.5 us phases at typical and the fast corner (1.9 CPU minutes for 6/7 at typical) and keep 5 us at the slow corner, where 6/7 and 2/7 need them. Function, efficiency, the slowest test ratios and logic_gates are over their budgets, and signoff/pending lists them with the cuts tried (doc/design_notes.rst, "Tolerances of the long benches" and "Efficiency deck tolerances").
+
 ## Tools
 
 The project needs ngspice 45 with the Icarus d_cosim library, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout, Python 3 with the klayout module, the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off command that judges every bench against the specification's rows. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
@@ -99,4 +124,8 @@ Run each block's shortest bench at the crossings of the ranges (slow devices hot
 
     make crossings
 
-Make targets: `build` (the logic netlists, the drawn units and their extracted netlists from source), `layout` (the units' GDS), `units` (their merged extracted netlists), `pictures`, `startup` (the main job), `check` (the tests), `crossings`.
+Time single bench runs (CPU minutes, peak memory and wall minutes of each line of scripts/bench_cost_jobs.txt, four at a time by default, with the table in build/costs/costs.txt):
+
+    make costs
+
+Make targets: `build` (the logic netlists, the drawn units and their extracted netlists from source), `layout` (the units' GDS), `units` (their merged extracted netlists), `pictures`, `startup` (the main job), `check` (the tests), `crossings`, `costs`.
