@@ -191,3 +191,12 @@ The ceiling was a copy of IB through the PMOS limiters, and IB follows the bias 
 A MOS current at full gate drive follows temperature and supply far too strongly (35 to 64 MHz over the corners and crossings), sums of IB with such currents spread at best 1.47 times, and a self-biased MOS reference without IB falls too much when hot (1.49 times). The limiters now copy a local reference. Half of IB runs through an nfet diode, a device four times wider sits on the same gate, and their weak-inversion gap (50 mV cold to 105 mV hot) is dropped across a triode lvt pair gated by VDD, which passes about 0.27 uA at typical. That current depends on IB only through a logarithm and rises with VDD about as the ring's charge per period does. Limiters and their diode use unit fingers of one width, because a copy ratio across the kit's width bins moved by about 10 % with the corner and hid the true spread.
 
 vco_tb then reads a maximum of 33.9, 26.5 and 33.3 MHz at tt, ss and ff and 29.6 to 37.8 MHz at the five crossings, with the floors and the curve below 1.0 V of VCTRL unchanged within about 1 %. The VCO draws about 0.8 uA more at 10 MHz at typical. The reference node charges slowly, so after a 1 us supply ramp the VCO reaches its ceiling about 1.3 us later. In the start-up bench (``signoff sim``, extracted units) VOUT then read 980.2, 979.9 and 998.3 mV at tt, ss and ff against 971.9, 978.9 and 992.0 mV before, with drifts of 5.3, -24.9 and -24.0 mV in the last 3 us and two droop trips in that window at typical, so start-up ends in another phase of its unsettled recovery. The undershoot at the fast corner rose from 79.0 to 82.5 mV because the ceiling there fell from 42.6 to 33.3 MHz.
+
+Gate bootstrap of the S2X switch to VOUT
+----------------------------------------
+In high mode VPOS is tied to NX and VNEG to VSS, so at 5/7 the pmos that joins the S2X top plate to VOUT has its gate at VSS, its source at VOUT and its n-well at NX. With slow devices at 1.62 V and -40 C that 120 um g5v0d10v5 pmos read 12.1 kOhm at a 1.157 V node, against 101 Ohm for the S2X pmos to NX and 206 Ohm for the NX pmos to XM (DC runs of single devices), and in the converter 5.7 kOhm in its phase against 83 to 214 Ohm for every other S2X and NX switch. Started from the 5/7 operating point, test_ratio read 41.8 and 40.7 mV with the unit schematics and 38.6 and 35.6 mV with the extracted units. The paired deep n-well nmos cannot take over, because with its body on VSS and its gate at VPOS it reads 66 kOhm at the same node.
+
+A bootstrapped gate was built and drawn. The T2 pull-down ends on a node below VSS instead of on VSS, a clamp gated by the pmos gate holds that node at VSS while the gate is high, and a slow inverter with a 0.2 pF MIM then kicks the gate to about -0.84 V at the slow corner (-0.78 and -0.73 V at typical and fast), where the pmos reads under 200 Ohm. The pull-down and the clamp share an isolated p-well in a deep n-well on VDD. The HV unit grew from 39,671 to 49,661 um2, passed the kit's KLayout deck, Magic's rules and LVS, and unit_loss_hv read 24.6, 24.7 and 30.8 uW. Each HV unit then draws about 1.7 uA more from VPOS at 10 MHz, so the four HV units add about 7 uA to NX.
+
+With it 5/7 at the slow corner read -7.0 mV on the unit schematics and -8.4 and -8.5 mV on the extracted units, and 1/7, 2/7 and 6/7 on the schematics moved by at most 1.1 mV. On the extracted units 6/7 at the slow corner settled more slowly: -2.7 and -5.4 mV after 5 us phases, which gives no figure, and -4.6 mV after 16 us against -3.6 mV before. A kick capacitor of 7 um square did not cure it (-2.3 and -5.5 mV). The bootstrap is therefore not taken into the unit yet, and the cause of the slower settling, which may be the added VPOS load on NX or the NX units' own copy of the bootstrap, is not found.
+
