@@ -200,3 +200,9 @@ A bootstrapped gate was built and drawn. The T2 pull-down ends on a node below V
 
 With it 5/7 at the slow corner read -7.0 mV on the unit schematics and -8.4 and -8.5 mV on the extracted units, and 1/7, 2/7 and 6/7 on the schematics moved by at most 1.1 mV. On the extracted units 6/7 at the slow corner settled more slowly: -2.7 and -5.4 mV after 5 us phases, which gives no figure, and -4.6 mV after 16 us against -3.6 mV before. A kick capacitor of 7 um square did not cure it (-2.3 and -5.5 mV). The bootstrap is therefore not taken into the unit yet, and the cause of the slower settling, which may be the added VPOS load on NX or the NX units' own copy of the bootstrap, is not found.
 
+Integrator clamp leakage and the ea_loop crossing
+-------------------------------------------------
+The anti-windup clamp, a diode-connected nfet (0.42/4) from VCTRL to SUM, passes 8.6 nA at a VCTRL of 1.0 V at 125 C with fast devices, against 0.59 nA at typical (single-device DC runs). The integrator has no other DC path, so that current sets its DC gain, and holding VCTRL at 1.0 V takes VOUT 43 mV low with fast devices, high passives, 125 C and 1.98 V, 33 mV at the fast corner and 2 mV at typical. At that crossing 957 mV lies inside the droop comparator's hysteresis, so ea_loop's DC sweep found both comparator states and crossed the 1.0 V level three times. Leakage into ASSIST (about 0.03 nA), the overshoot assist and the amplifier's swing were ruled out. No diode size or type (longer, lvt, pmos, hvt pmos, stacked) passes under 1 nA at 1.0 V when hot and still clamps below the amplifier's swing at 1.62 V and -40 C, because the off-current slope at 125 C is about 120 mV per decade.
+
+A clamp that compares a sense nfet (0.42/16, gate on VCTRL) with twice IBIAS and mirrors four times the excess into SUM passes 5 pA at typical and 52 pA at the fast corner and 125 C below its trip, which sits 0.1 to 0.25 V of VCTRL above the VCO ceiling. Without the leak VCTRL spans its range within a microvolt of VOUT, so ea_loop and setpoint then need a slow servo on VOUT, limited to 5 mV, to find their operating points. With both, ea_loop read 68.7, 70.1 and 65.9 degrees at tt, ss and ff, 66.2 to 68.9 degrees at the crossings and 67.7 degrees at the failing one, and setpoint 994.9 to 1005.0 mV over 20 samples. The start-up run at the slow corner, where the new clamp sits at 1.14 V instead of 1.40 V, then read 969.0 mV with 6.2 mV of drift, below the 970 mV of the function row, which read 979.9 mV with the VCO ceiling alone (``signoff sim``, extracted units). The clamp is therefore not taken in yet. It waits for the loop work that makes start-up settle within its run.
+
