@@ -206,3 +206,11 @@ The anti-windup clamp, a diode-connected nfet (0.42/4) from VCTRL to SUM, passes
 
 A clamp that compares a sense nfet (0.42/16, gate on VCTRL) with twice IBIAS and mirrors four times the excess into SUM passes 5 pA at typical and 52 pA at the fast corner and 125 C below its trip, which sits 0.1 to 0.25 V of VCTRL above the VCO ceiling. Without the leak VCTRL spans its range within a microvolt of VOUT, so ea_loop and setpoint then need a slow servo on VOUT, limited to 5 mV, to find their operating points. With both, ea_loop read 68.7, 70.1 and 65.9 degrees at tt, ss and ff, 66.2 to 68.9 degrees at the crossings and 67.7 degrees at the failing one, and setpoint 994.9 to 1005.0 mV over 20 samples. The start-up run at the slow corner, where the new clamp sits at 1.14 V instead of 1.40 V, then read 969.0 mV with 6.2 mV of drift, below the 970 mV of the function row, which read 979.9 mV with the VCO ceiling alone (``signoff sim``, extracted units). The clamp is therefore not taken in yet. It waits for the loop work that makes start-up settle within its run.
 
+Closed-loop waveforms with the extracted units
+----------------------------------------------
+function, regulation and efficiency write VOUT, VCTRL and the comparator outputs or the enable to waves.txt in their run folders, and print VOUT's minimum and maximum over each window. The waveforms of the CI run of commit df1e342 were plotted and read at every corner.
+
+Start-up overshoots to 1.06 V at typical and the slow corner and to 1.17 V at the fast corner while the droop assist and the integrator hold VCTRL high, then the overshoot assist brings VCTRL down. In the last 3 us VOUT is a sawtooth: each clock edge lifts it by 50 to 100 mV and the 250 uA load pulls it down to the droop trip, with one or two droop trips in the window (939 to 1013 mV at typical, 932 to 1022 mV at the slow corner, 941 to 1049 mV at the fast corner). The converter runs at a few MHz there because 3/5 and 2/3 leave 80 to 190 mV of headroom, so each edge carries a large charge into the 2 nF. The function figure is the mean of that unsettled sawtooth.
+
+At typical and the slow corner the regulation windows show steady ripple with idle comparators (about 30 mV peak to peak at 50 uA near 0.35 MHz and 12 to 20 mV at 500 uA near 4 to 4.7 MHz). At the fast corner the 50 uA window is a limit cycle from 948 to 1078 mV with one trip of each comparator, and the 500 uA window shows 52 mV of ripple at 1.7 MHz with idle comparators. Every efficiency window shows steady ripple of 15 to 16 mV at 3.8 to 4.8 MHz after the enable.
+

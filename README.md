@@ -25,46 +25,48 @@ The ratio pins are set by the system. The select registers are clocked by the cl
 
 ## Results
 
-Figures are from a CI run of commit 819c70c (`.ci/run` on a clean clone with the shared lock beside it: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml after 2,237 s of spec runs and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 41 minutes and 285 CPU minutes on eight cores). A second clean-clone run of commit 8adc502, whose layout script draws the same GDS, gave the same figures in 1,734 s of spec runs, 32 minutes and 221 CPU minutes, with the slowest runs at 14.2 minutes for function, 13.1 for efficiency, 6.0 for logic_gates and 5.2 for test_ratio. Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The minutes column is the wall time of the slowest run of each bench in that CI run, with about ten ngspice runs sharing eight cores, so it is an upper bound on CPU minutes. Alone, one test-ratio run at typical took 5.2 CPU minutes with the extracted units and 4.7 with the unit schematics, which no longer carry wire loads (`signoff sim` under /usr/bin/time), at 0.96 GB of peak memory either way. Peak memory in the last column is from `signoff sim` runs of the same decks before the units were drawn.
+Figures are from a CI run of commit df1e342 (`.ci/run` on a clean clone with the shared lock beside it and an empty HOME: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml, 45 of 62 items, after 1,896 s of spec runs, and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 34.5 minutes and 249 CPU minutes on eight cores). Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The closed-loop benches print VOUT's minimum and maximum over each window beside its mean and drift, and the VOUT range column gives them.
 
-| bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | simulated | minutes | peak MB |
-|---|---|---|---|---|---|---|---|---|
-| function | function_typical, function | 971.9 mV | 978.9 mV | 992.0 mV | met | 24 us from the supply ramp | 17.1 | 1056 |
-| function | function_settled (drift, last 3 us) | 3.5 mV | 16.2 mV | 12.4 mV | open | | | |
-| efficiency | efficiency_typical, efficiency, efficiency_stretch | 77.3 % | 79.0 % | 69.1 % | met | about 5 us, whole periods from 1 us after the enable | 14.3 | 2370 |
-| efficiency | efficiency_vout, drift rows, efficiency_wrong | 997.0 to 1005.0 mV, VOUT drift within 1.8 mV, VCTRL within 1.9 mV, 0 wrong | | | met | | | |
-| losses | losses_leakage | 0.023 uW | 0.002 uW | 20.7 uW | met | block runs at the corner | about 4 | 1730 |
-| regulation | vout_light | 1001.6 mV | 1002.5 mV | 1010.6 mV | met, but a limit cycle at ff | own 50 uA operating point, then a step to 500 uA | 6.6 | 1055 |
-| regulation | vout_heavy | 997.0 mV | 1002.2 mV | 999.9 mV | met | | | |
-| regulation | undershoot | 71.0 mV | 77.2 mV | 79.0 mV | met | | | |
-| regulation | light_settled, light trips | -0.35 mV, no trips | -0.38 mV, no trips | 23.0 mV, one trip of each comparator | open at ff | | | |
-| regulation | heavy_settled, heavy trips | -0.84 mV, no trips | -0.09 mV, no trips | -0.23 mV, no trips | met | | | |
-| quiescent | quiescent | 14.2 uA | | | met | 30 us near the VCO floor | 2.8 | 1053 |
-| quiescent | quiescent_wrong | 3 wrong (roles not yet enabled) | | | open | | | |
-| test_ratio | ratio_1_7 | 2.0 mV | 2.0 mV | 3.7 mV | met | 10 us, 5 us phases at 10 MHz | 7.7 | 957 |
-| test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -1.2 to 1.2 mV over the corners | | | met | | | |
-| test_ratio | ratio_6_7 | -3.7 mV | -3.8 mV | -3.6 mV | met | | | |
-| test_ratio | ratio_2_7_slow | | 3.1 mV | | met | | | |
-| setpoint | vout_mismatch (20 samples) | 995.7 to 1005.8 mV | | | met | DC search | 0.6 | 119 |
-| test_path | test_path, test_path_mismatch (30 samples) | 1.1 mV, 7.9 mV worst sample | 2.9 mV | 5.0 mV | met | DC sweeps | 0.4 | 76 |
-| buffer_loop | buffer_pm | 61.3 to 78.7 deg over the corners and nodes | | | met | AC | < 0.1 | 16 |
-| ea_loop | ea_pm | 66.0 to 70.2 deg over the corners | | | met | AC | 0.9 | 146 |
-| bias_startup | bias_startup | 1.000 at every corner | | | met | 10 us and 1 ms ramps | 3.4 | 109 |
-| idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | DC | 0.3 | 1412 |
-| droop_trip | droop_trip, droop_trip_mismatch | 947.3 mV, 940.2 to 956.2 mV over 20 samples | 946.7 mV | 949.1 mV | open | 26 us ramp | 0.9 | 113 |
-| over_trip | over_trip, over_trip_mismatch | 1046.7 mV, 1038.1 to 1056.7 mV over 20 samples | 1047.1 mV | 1044.3 mV | open | ramp | 0.5 | 121 |
-| por | por_release, por_delay | 1.155 to 1.434 V, 0.69 to 1.54 us over the corners and ramps | | | met | 1 us and 1 ms ramps | 0.4 | 57 |
-| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | 187 clocks at 25 MHz | 8.3 | 1610 |
-| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | 187 clocks | 0.5 | 191 |
-| logic_reset | logic_reset | 0 unknown | | | met | Icarus | | |
-| unit_loss | unit_loss_main (Magic's extracted unit) | 19.4 uW | 16.7 uW | 27.4 uW | met | 48 periods at 4.3 MHz | under 1 | 104 |
-| unit_loss | unit_loss_hv (Magic's extracted unit) | 33.7 uW | 48.4 uW | 27.8 uW | met | | | |
+| bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | VOUT range in the window (tt, ss, ff) | simulated |
+|---|---|---|---|---|---|---|---|
+| function | function_typical, function | 980.2 mV | 979.9 mV | 998.3 mV | met | 939 to 1013, 932 to 1022, 941 to 1049 mV | 24 us from the supply ramp |
+| function | function_settled (drift, last 3 us) | 5.3 mV | -24.9 mV | -24.0 mV | open | one or two droop trips in the window at each corner | |
+| efficiency | efficiency_typical, efficiency, efficiency_stretch | 77.0 % | 79.0 % | 71.5 % | met, stretch not at ff | 995 to 1011, 987 to 1003, 999 to 1014 mV | about 5 us, whole periods from 1 us after the enable |
+| efficiency | efficiency_vout, drift rows, efficiency_wrong | 997.0 to 1007.1 mV, VOUT drift within 1.4 mV, VCTRL within 0.9 mV, 0 wrong | | | met | | |
+| losses | losses_leakage | 0.023 uW | 0.002 uW | 20.7 uW | met | | block runs at the corner |
+| regulation | vout_light | 1001.6 mV | 1002.4 mV | 1015.0 mV | met, but a limit cycle at ff | 985 to 1016, 985 to 1017, 948 to 1078 mV | own 50 uA operating point, then a step to 500 uA |
+| regulation | vout_heavy | 999.8 mV | 1009.0 mV | 1001.4 mV | met | 987 to 1008, 1002 to 1014, 972 to 1023 mV | |
+| regulation | undershoot | 71.1 mV | 76.3 mV | 82.5 mV | met | | |
+| regulation | light_settled, light trips | -0.27 mV, no trips | -0.48 mV, no trips | 6.7 mV, one trip of each comparator | open at ff | | |
+| regulation | heavy_settled, heavy trips | 0.48 mV, no trips | -0.26 mV, no trips | -0.72 mV, no trips | met | | |
+| quiescent | quiescent | 15.0 uA | | | met | | 30 us near the VCO floor |
+| quiescent | quiescent_wrong | 3 wrong (roles not yet enabled) | | | open | | |
+| test_ratio | ratio_1_7 | 2.0 mV | 1.6 mV | 3.6 mV | met | | 3.5 us phases at 10 MHz, 5 us at ss |
+| test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -2.0 to 1.3 mV over the corners | | | met | | |
+| test_ratio | ratio_6_7 | -3.7 mV | -3.7 mV | -3.3 mV | met | | |
+| test_ratio | ratio_2_7_slow | | 3.0 mV | | met | | |
+| setpoint | vout_mismatch (20 samples) | 995.7 to 1005.8 mV | | | met | | DC search |
+| test_path | test_path, test_path_mismatch (30 samples) | 1.1 mV, 7.9 mV worst sample | 2.9 mV | 5.0 mV | met | | DC sweeps |
+| buffer_loop | buffer_pm | 61.3 to 78.7 deg over the corners and nodes | | | met | | AC |
+| ea_loop | ea_pm | 66.0 to 70.1 deg over the corners | | | met | | AC |
+| bias_startup | bias_startup | 1.000 at every corner | | | met | | 10 us and 1 ms ramps |
+| idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | | DC |
+| droop_trip | droop_trip, droop_trip_mismatch | 947.3 mV, 940.1 to 956.2 mV over 20 samples | 946.7 mV | 949.1 mV | open | | 26 us ramp |
+| over_trip | over_trip, over_trip_mismatch | 1046.7 mV, 1038.1 to 1056.7 mV over 20 samples | 1047.1 mV | 1044.3 mV | open | | ramp |
+| por | por_release, por_delay | 1.155 to 1.434 V, 0.69 to 1.54 us over the corners and ramps | | | met | | 1 us and 1 ms ramps |
+| logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | | 187 clocks at 25 MHz |
+| logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | | 187 clocks |
+| logic_reset | logic_reset | 0 unknown | | | met | | Icarus |
+| unit_loss | unit_loss_main (Magic's extracted unit) | 19.4 uW | 16.7 uW | 27.4 uW | met | | 48 periods at 4.3 MHz |
+| unit_loss | unit_loss_hv (Magic's extracted unit) | 33.7 uW | 48.4 uW | 27.8 uW | met | | |
 
-Every whole-converter bench also prints wrong_outputs, the count of logic outputs that differ from the decoding of the code on the pins at the end of the run. It read 0 in function, efficiency, regulation and every test ratio, and 3 in quiescent. The model rows, the sequencer's own bench and the flow rows have no bench yet. Everything open is listed in signoff/pending. The logic_gates bench, whose deck holds no power unit, took 8.3 minutes of wall time against 4.3 in the CI run before the units were drawn, so the load on the machine differed between the two runs and the minutes are not a measure of the extraction's cost.
+Every whole-converter bench also prints wrong_outputs, the count of logic outputs that differ from the decoding of the code on the pins at the end of the run. It read 0 in function, efficiency, regulation and every test ratio, and 3 in quiescent. The model rows, the sequencer's own bench and the flow rows have no bench yet. Everything open is listed in signoff/pending.
 
-The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (same CI run, extracted units) is 66.3 uW of drive at typical, 60.5 at the slow corner and 88.1 at the fast corner, with plates 9.7, 9.3 and 11.0 uW, controller 26.0, 20.1 and 38.1 uW and logic 3.0, 2.6 and 4.6 uW. Its own sum gives 77.5, 79.1 and 71.2 %, within 2.1 points of the efficiency bench.
+The start-up waveforms of that CI run do not show a settled loop. At each corner VOUT ends in a sawtooth near the droop trip: each edge lifts it by 50 to 100 mV and it falls at the 250 uA load, and one or two droop trips fall inside the last 3 us. At the fast corner and 50 uA the regulation run limit-cycles between 948 and 1078 mV with one trip of each comparator. At typical and slow corners the regulation windows and every efficiency window show steady switching ripple with idle comparators.
 
-The efficiency deck keeps the logic as kit-cell transistors and runs at the default tolerances with trtol=1, because under the whole-converter tolerances a VCO edge inside one time step flipped the flops' internal nodes and the decoder restarted its sequence. Function, efficiency, test_ratio and the transistor-level logic bench are over their CPU budgets (function 12, efficiency 10, test_ratio 4 per ratio, logic bench 2 minutes).
+The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (same CI run, extracted units) is 66.3 uW of drive at typical, 60.5 at the slow corner and 88.1 at the fast corner, with plates 9.7, 9.3 and 11.0 uW, controller 27.3, 21.0 and 40.1 uW and logic 3.0, 2.6 and 4.6 uW. Its own sum gives 77.4, 78.9 and 71.0 %, within 0.5 points of the efficiency bench.
+
+The efficiency deck keeps the logic as kit-cell transistors and runs at the default tolerances with trtol=1, because under the whole-converter tolerances a VCO edge inside one time step flipped the flops' internal nodes and the decoder restarted its sequence.
 
 ## Drawn power units
 
