@@ -212,5 +212,5 @@ function, regulation and efficiency write VOUT, VCTRL and the comparator outputs
 
 Start-up overshoots to 1.06 V at typical and the slow corner and to 1.17 V at the fast corner while the droop assist and the integrator hold VCTRL high, then the overshoot assist brings VCTRL down. In the last 3 us VOUT is a sawtooth: each clock edge lifts it by 50 to 100 mV and the 250 uA load pulls it down to the droop trip, with one or two droop trips in the window (939 to 1013 mV at typical, 932 to 1022 mV at the slow corner, 941 to 1049 mV at the fast corner). The converter runs at a few MHz there because 3/5 and 2/3 leave 80 to 190 mV of headroom, so each edge carries a large charge into the 2 nF. The function figure is the mean of that unsettled sawtooth.
 
-At typical and the slow corner the regulation windows show steady ripple with idle comparators (about 30 mV peak to peak at 50 uA near 0.35 MHz and 12 to 20 mV at 500 uA near 4 to 4.7 MHz). At the fast corner the 50 uA window is a limit cycle from 948 to 1078 mV with one trip of each comparator, and the 500 uA window shows 52 mV of ripple at 1.7 MHz with idle comparators. Every efficiency window shows steady ripple of 15 to 16 mV at 3.8 to 4.8 MHz after the enable.
+At typical and the slow corner the regulation windows show steady ripple with idle comparators (about 30 mV peak to peak at 50 uA near 0.35 MHz and 11 to 20 mV at 500 uA near 3.9 to 4.7 MHz). At the fast corner the 50 uA window is a limit cycle from 948 to 1078 mV with one trip of each comparator, and the 500 uA window shows 52 mV of ripple at 1.7 MHz with idle comparators. Every efficiency window shows steady ripple of 15 to 16 mV at 3.8 to 4.8 MHz after the enable.
 
