@@ -37,3 +37,9 @@ sort -n "$folder/runs.txt" | while read -r index bench corner rest; do
   fi
 done >> "$folder/costs.txt"
 cat "$folder/costs.txt"
+
+# a run that signoff could not read, or that left no timing, makes the table incomplete
+if grep -q -e 'no timing' -e 'exit=2$' "$folder/costs.txt"; then
+  echo "bench_cost: some runs gave no cost" >&2
+  exit 1
+fi
