@@ -28,9 +28,8 @@ wensley-rail efficiency at 3/5 and 500 uA
 .csparam p = {p}
 .csparam q = {q}
 .param vout_start = 1.0
-* VCTRL at 500 uA differs by about 40 mV between the process corners, and a deck cannot read its
-* corner, so the kit's oxide-thickness corner parameter (+152 pm slow, -148 pm fast) picks the start
-.param process_shift = {(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
+* VCTRL at 500 uA differs by about 40 mV between the process corners
+.include benches/include/process_shift.spice
 .param vctrl_start = {process_shift > 0.5 ? 0.755 : process_shift < -0.5 ? 0.68 : 0.712}
 .csparam half_vdd = {vdd/2}
 

@@ -11,9 +11,8 @@ wensley-rail test mode ratio, open loop at 10 MHz, settled from above and from b
 .param vout_start = {target + 0.04}
 .param vctrl_start = 0.9
 * with slow devices 6/7 and 2/7 settle with a time constant near 1 us, and after 3.5 us their two
-* settled errors still differed by 3.7 and 2.1 mV, so only the slow corner keeps 5 us phases; a deck
-* cannot read its corner, so the kit's oxide-thickness corner parameter (+152 pm slow) picks it
-.param process_shift = {(sw_tox_lv_corner - 4.148e-9)/1.5e-10}
+* settled errors still differed by 3.7 and 2.1 mV, so only the slow corner keeps 5 us phases
+.include benches/include/process_shift.spice
 .param pulse_time = {process_shift > 0.5 ? 5e-6 : 3.5e-6}
 .param stop_time = {2*pulse_time}
 .param window = 1u
