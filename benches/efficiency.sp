@@ -106,8 +106,14 @@ let periods = floor((window_stop - window_start)/period + 0.5)
 let tail_from = window_stop - 2.5*period
 meas tran tail_start when v(xdut.xcore.ph1)=$&half_vdd rise=1 td=$&tail_from
 meas tran mean_vout avg v(vout) from=$&window_start to=$&window_stop
+let lowest_vout = -1
+let highest_vout = -1
 meas tran lowest_vout min v(vout) from=$&window_start to=$&window_stop
 meas tran highest_vout max v(vout) from=$&window_start to=$&window_stop
+if lowest_vout < 0 or highest_vout < 0
+  echo "efficiency: no minimum or maximum of vout"
+  quit 1
+end
 let output_power = v(vout)*250u*(1 + tanh(20*(v(xdut.en_s2) - $&half_vdd)))
 let input_power = -v(vdd_pin)*i(vsupply)
 meas tran mean_output_power avg output_power from=$&window_start to=$&window_stop

@@ -117,6 +117,10 @@ let vout_lowest = -1
 let vout_highest = -1
 meas tran vout_lowest min v(vout) from=$&first_edge to=$&last_edge
 meas tran vout_highest max v(vout) from=$&first_edge to=$&last_edge
+if vout_lowest < 0 or vout_highest < 0
+  echo "function: no minimum or maximum of vout"
+  quit 1
+end
 let vout_min_mv = 1000*vout_lowest
 let vout_max_mv = 1000*vout_highest
 echo "vout_min_mv = $&vout_min_mv"

@@ -161,6 +161,10 @@ foreach window 1 2
   let vout_highest = -1
   meas tran vout_lowest min v(vout) from=$&first_edge to=$&last_edge
   meas tran vout_highest max v(vout) from=$&first_edge to=$&last_edge
+  if vout_lowest < 0 or vout_highest < 0
+    echo "regulation: no minimum or maximum of vout in the $load window"
+    quit 1
+  end
   let vout_min_mv = 1000*vout_lowest
   let vout_max_mv = 1000*vout_highest
   let vctrl_drift = 1000*(vctrl_second - vctrl_first)

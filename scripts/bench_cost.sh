@@ -7,6 +7,7 @@ root=$(readlink -f "$(dirname "$0")/..")
 jobs=${JOBS:-4}
 config=${CONFIG:-signoff/wensley_rail.toml}
 mkdir -p "$folder"
+rm -f "$folder/runs.txt"
 command -v /usr/bin/time >/dev/null 2>&1 || { echo "bench_cost: /usr/bin/time is missing" >&2; exit 1; }
 
 list=${JOB_LIST:-"$root/scripts/bench_cost_jobs.txt"}

@@ -85,7 +85,7 @@ Every analog block is a transistor-level subcircuit on the kit. The ratio logic 
 
 ## Simulation cost
 
-CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d5b0 (each run under `signoff sim` and /usr/bin/time, four side by side while other ngspice runs shared the eight cores, so the CPU minutes are those of a loaded machine, as in CI). The budget is the plan's per run at the worst corner. The whole `.ci/run` is budgeted at 240 CPU minutes. The sampled benches ran at typical with two samples, so their line covers three runs.
+CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d5b0 (each run under `signoff sim` and /usr/bin/time, four side by side while other ngspice runs shared the eight cores, so the CPU minutes are those of a loaded machine, as in CI). The budget is the plan's per run at the worst corner. The whole `.ci/run` is budgeted at 240 CPU minutes. The sampled benches ran in a second pass with the job list of commit 6545efa, at typical with two samples, so their line covers the nominal run and two samples, or the two samples alone for setpoint, whose only row is sampled.
 
 | bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | budget | peak GB |
 |---|---|---|---|---|---|
@@ -96,7 +96,7 @@ CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d
 | test_ratio | 3.3 (3/5) | 2.5 to 5.3 (1/2, 6/7, 2/7) | 6.4 (1/7) | 4 | 0.91 |
 | logic_gates | 4.7 | 4.8 | 4.8 | 2 | 1.53 |
 | losses | 3.4 | 3.1 | 3.2 | | 1.65 |
-| setpoint, three runs | 0.6 | | | 0.5 a sample | 0.12 |
+| setpoint, two runs | 0.6 | | | 0.5 a sample | 0.12 |
 | test_path, three runs | 0.5 | | | 0.5 a sample | 0.10 |
 | droop_trip, three runs | 1.3 | | | 0.5 a sample | 0.12 |
 | over_trip, three runs | 0.7 | | | 0.5 a sample | 0.11 |
