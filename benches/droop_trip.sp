@@ -7,6 +7,7 @@ wensley-rail droop comparator trip point referred to VOUT
 .csparam ramp_start = {ramp_start}
 .csparam ramp_stop = {ramp_stop}
 .csparam half_vdd = {vdd/2}
+.csparam stop_level = {0.9*vdd}
 
 * supply through the package
 VSUPPLY supply 0 {vdd}
@@ -40,6 +41,8 @@ XMBUF ib_buf ib_buf vdd_pin vdd_pin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1
 .control
 set num_threads=1
 save vout boost
+* the run ends once the comparator has tripped on the ramp
+stop when v(boost) > $&stop_level when time > $&ramp_start
 tran 5n $&ramp_stop
 let trip_v = -1
 meas tran trip_v find v(vout) when v(boost)=$&half_vdd rise=1 from=$&ramp_start

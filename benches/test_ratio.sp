@@ -10,10 +10,16 @@ wensley-rail test mode ratio, open loop at 10 MHz, settled from above and from b
 .param target = {p/q*vdd}
 .param vout_start = {target + 0.04}
 .param vctrl_start = 0.9
-* with slow devices 6/7 and 2/7 settle with a time constant near 1 us, and after 3.5 us their two
-* settled errors still differed by 3.7 and 2.1 mV, so only the slow corner keeps 5 us phases
+
+* start near the operating point
+.include benches/include/initial_state.spice
+
+* With slow devices 6/7 and 2/7 settle with a time constant near 1 us, and after 3.5 us their two
+* settled errors still differed by 3.7 and 2.1 mV, so the codes that use NX run 5 us phases at the slow
+* corner and 3.5 us elsewhere. The codes that leave NX idle agree from both sides within 0.4 mV
+* with 3.5 us phases at the slow corner and 2.5 us elsewhere.
 .include benches/include/process_shift.spice
-.param pulse_time = {process_shift > 0.5 ? 5e-6 : 3.5e-6}
+.param pulse_time = {nx_used ? (process_shift > 0.5 ? 5e-6 : 3.5e-6) : (process_shift > 0.5 ? 3.5e-6 : 2.5e-6)}
 .param stop_time = {2*pulse_time}
 .param window = 1u
 .csparam pulse_time = {pulse_time}
@@ -63,8 +69,6 @@ RTESTLOAD test_out vss 1meg
 
 XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
 + test_en rst_n clk_test test_out ratio_err wr_top
-
-.include benches/include/initial_state.spice
 
 .control
 set num_threads=1
