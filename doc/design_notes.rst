@@ -126,6 +126,8 @@ The test-ratio deck runs at ``xtrtol=15``. At the slow corner 6/7 took 177 s ins
 
 Two later cuts came from the step ceiling. At ss_1v62_m40c the logic bench took 8,241 time points with a 2 ns ceiling, 6,705 with 4 ns and 6,181 with 4 ns and trtol=15, each with no wrong output, and 6,098 with 10 ns, where six outputs read wrong. The bench now runs at 4 ns and trtol=15 and reads 0 wrong outputs at tt, ss and ff with 6,181 to 6,337 points. A point costs about 4.3 Newton iterations of 12.5 ms, most of it in the device load of about 3,500 kit transistors, and setting up the deck takes about 30 s, so the twenty codes at ten clocks each cannot fit the 2 CPU minutes of a logic bench at this deck size. The test-ratio deck went from a 2 ns to a 10 ns ceiling, which cut 3/5 at typical from 8,459 to 5,942 points and 6/7 at the slow corner from 8,161 to 5,662, and moved the settled errors by 0.1 and 0.4 mV (``signoff sim`` and copies of its decks, extracted units).
 
+Three further cuts followed from where the runs spend their points. unit_loss had its 0.1 ns print step as its step ceiling, about 110,000 points for 48 periods. With a 2 ns ceiling a run took 10 to 12 s instead of 129 s, and the loss moved by 0.2 % at most in both units at every corner (copies of the decks of the CI run of df1e342, extracted units). The trip benches now stop once the comparator output has passed 90 % of VDD on the ramp. Their trip points were unchanged (droop_trip 946.7 mV at the slow corner, over_trip 1044.3 mV at the fast corner) and a run took about half the CPU, 13 s a droop_trip run at the slow corner against 29 s in CI. In the test-ratio deck the time points are spread evenly at about 65 a clock period, so only shorter phases help. With 2.5 us phases 6/7 at typical had not settled from its initial state (-0.2 mV from above against -3.9 mV from below), so the codes that use NX keep 3.5 us, and 5 us at the slow corner. The codes that leave NX idle settle faster. With 2.5 us phases at typical and the fast corner and 3.5 us at the slow corner, 1/2, 2/3 and 3/5 moved by 0.4 mV at most against the CI run and their two settled errors agreed within 0.4 mV. A 4 ns step ceiling in the efficiency deck at the slow corner took 742 s, no less than the 713 s of an earlier run with 2 ns, because at trtol=1 the truncation error sets the step there, so that deck is unchanged.
+
 Efficiency deck tolerances
 --------------------------
 Copies of the efficiency deck at ss_1v62_m40c with trtol=3 and trtol=2 took 5,110 and 6,234 time points against 8,511 at trtol=1, but the transistor logic did not keep its sequence. The RTL raises EN_S2 on the eighth clock after the power-on reset releases (Icarus, 3/5). At trtol=1 the deck raises it on the ninth clock, at trtol=3 on the seventh and at trtol=2 on the fifth, and at trtol=2 it fell again at 3.6 us and the VOUT drift read -8.4 mV. At typical trtol=3 enabled the roles at 0.67 us instead of 1.34 us and the drift read -4.2 mV. The deck stays at trtol=1 and about 12 CPU minutes at the slow corner, above the plan's 10. The one-clock difference at trtol=1 is not understood, and the deck does not yet check the clock count.

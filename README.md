@@ -85,7 +85,7 @@ Every analog block is a transistor-level subcircuit on the kit. The ratio logic 
 
 ## Simulation cost
 
-CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d5b0 (each run under `signoff sim` and /usr/bin/time, four side by side while other ngspice runs shared the eight cores, so the CPU minutes are those of a loaded machine, as in CI). The budget is the plan's per run at the worst corner. The whole `.ci/run` is budgeted at 240 CPU minutes. The sampled benches ran in a second pass with the job list of commit 6545efa, at typical with two samples, so their line covers the nominal run and two samples, or the two samples alone for setpoint, whose only row is sampled.
+CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d5b0 (each run under `signoff sim` and /usr/bin/time, four side by side while other ngspice runs shared the eight cores, so the CPU minutes are those of a loaded machine, as in CI). The budget is the plan's per run at the worst corner. The whole `.ci/run` is budgeted at 240 CPU minutes. The sampled benches ran in a second pass with the job list of commit 6545efa, at typical with two samples, so their line covers the nominal run and two samples, or the two samples alone for setpoint, whose only row is sampled. The lines for test_ratio, droop_trip, over_trip and unit_loss come from bench_cost.sh on commit 261f7ca with job lists of those benches alone, three side by side beside two other ngspice runs.
 
 | bench | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | budget | peak GB |
 |---|---|---|---|---|---|
@@ -93,20 +93,21 @@ CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d
 | efficiency | 14.7 | 14.0 | 13.9 | 10 | 2.26 |
 | regulation | 5.0 | 5.8 | 7.0 | 8 | 0.91 |
 | quiescent | 2.0 | | | 5 | 0.91 |
-| test_ratio | 3.3 (3/5) | 2.5 to 5.3 (1/2, 6/7, 2/7) | 6.4 (1/7) | 4 | 0.91 |
+| test_ratio | 2.1 (3/5) | 3.6 (1/2), 3.5 (6/7) | 4.9 (1/7) | 4 | 0.92 |
 | logic_gates | 4.7 | 4.8 | 4.8 | 2 | 1.53 |
 | losses | 3.4 | 3.1 | 3.2 | | 1.65 |
 | setpoint, two runs | 0.6 | | | 0.5 a sample | 0.12 |
 | test_path, three runs | 0.5 | | | 0.5 a sample | 0.10 |
-| droop_trip, three runs | 1.3 | | | 0.5 a sample | 0.12 |
-| over_trip, three runs | 0.7 | | | 0.5 a sample | 0.11 |
+| droop_trip, three runs | 0.9 | | | 0.5 a sample | 0.12 |
+| over_trip, three runs | 0.8 | | | 0.5 a sample | 0.12 |
 | ea_loop | | 0.6 | | 2 | 0.15 |
 | logic_cosim | | 0.4 | | 2 | 0.19 |
 | por | | 0.3 | | 2 | 0.10 |
 | idle_wells | | | 0.3 | 2 | 1.20 |
 | bias_startup | | 0.1 | | 2 | 0.11 |
+| unit_loss (array configuration) | 0.3 (main unit) | 0.3 (hv unit) | 0.3 (main unit) | | 0.11 |
 
-The test-ratio runs above used 5 us phases at every corner. They now run 3.5 us phases at typical and the fast corner (1.9 CPU minutes for 6/7 at typical) and keep 5 us at the slow corner, where 6/7 and 2/7 need them. Function, efficiency, the slowest test ratios and logic_gates are over their budgets, and signoff/pending lists them with the cuts tried (doc/design_notes.rst, "Tolerances of the long benches" and "Efficiency deck tolerances").
+The test-ratio codes that use NX run 3.5 us phases at typical and the fast corner and 5 us at the slow corner, and the others 2.5 and 3.5 us. The trip benches end once the comparator has tripped on its ramp, and unit_loss runs with a 2 ns step ceiling. Function, efficiency, test_ratio at 1/7 with fast devices and logic_gates are over their budgets, and signoff/pending lists them with the cuts tried (doc/design_notes.rst, "Tolerances of the long benches" and "Efficiency deck tolerances").
 
 ## Tools
 
