@@ -90,10 +90,13 @@ XDUT vdd_pin vss vout vref ratio5 ratio4 ratio3 ratio2 ratio1 ratio0
 .control
 set num_threads=1
 save vout vdd_pin vsupply#branch xdut.xcore.vctrl xdut.xcore.ph1
+save xdut.por_n xdut.clk
 save xdut.en_s2 xdut.en_s1 xdut.en_nm xdut.en_sx xdut.en_nx xdut.x2_vdd xdut.x2_vss xdut.x2_nm xdut.x1_vdd xdut.x1_vss xdut.x1_nm xdut.xl_vdd xdut.xl_vss xdut.xl_nm xdut.xm_vdd xdut.xm_vss xdut.byp xdut.mode xdut.wneg_nx xdut.wpos_nx xdut.hn_vout xdut.hp_vout xdut.hn_out1 xdut.hp_out1 xdut.hn_nm xdut.hp_nm xdut.hn_x2 xdut.hp_x2 xdut.hn_x1 xdut.hp_x1 xdut.hn_xl xdut.hp_xl ratio_err xdut.tap0 xdut.tap1
 * a flop at the slow corner loaded a clock late with the default 10 ns maximum step
 tran 2n $&stop_time
 wrdata waves.txt v(vout) v(xdut.xcore.vctrl) v(xdut.en_s2) v(xdut.xcore.ph1)
+* power-on reset and clock, for the count of clocks up to the enable
+wrdata enable.txt v(vdd_pin) v(xdut.por_n) v(xdut.clk) v(xdut.en_s2)
 
 * whole periods of PH1 from the first rising edge a settling time after the enable to the last one of the run
 meas tran enable_time when v(xdut.en_s2)=$&half_vdd rise=1

@@ -130,7 +130,7 @@ Three further cuts followed from where the runs spend their points. unit_loss ha
 
 Efficiency deck tolerances
 --------------------------
-Copies of the efficiency deck at ss_1v62_m40c with trtol=3 and trtol=2 took 5,110 and 6,234 time points against 8,511 at trtol=1, but the transistor logic did not keep its sequence. The RTL raises EN_S2 on the eighth clock after the power-on reset releases (Icarus, 3/5). At trtol=1 the deck raises it on the ninth clock, at trtol=3 on the seventh and at trtol=2 on the fifth, and at trtol=2 it fell again at 3.6 us and the VOUT drift read -8.4 mV. At typical trtol=3 enabled the roles at 0.67 us instead of 1.34 us and the drift read -4.2 mV. The deck stays at trtol=1 and about 12 CPU minutes at the slow corner, above the plan's 10. The one-clock difference at trtol=1 is not understood, and the deck does not yet check the clock count.
+Copies of the efficiency deck at ss_1v62_m40c with trtol=3 and trtol=2 took 5,110 and 6,234 time points against 8,511 at trtol=1, but the transistor logic did not keep its sequence. The RTL raises EN_S2 on the eighth clock after the power-on reset releases (Icarus, 3/5). At trtol=1 the deck raises it on the ninth clock, at trtol=3 on the seventh and at trtol=2 on the fifth, and at trtol=2 it fell again at 3.6 us and the VOUT drift read -8.4 mV. At typical trtol=3 enabled the roles at 0.67 us instead of 1.34 us and the drift read -4.2 mV. The deck stays at trtol=1 and about 12 CPU minutes at the slow corner, above the plan's 10. Counted again from the decoder's own CLK and POR_N, in copies of the efficiency decks of the CI run of df1e342 run to 2.4 us, the transistor logic raises EN_S2 on the eighth rising edge after the release at the slow corner, as the RTL does (Icarus, 3/5), but on the tenth at typical and on the fourth at the fast corner, where the roles come on before the settle delay can have run. The deck now writes the supply, POR_N, CLK and EN_S2 to enable.txt, and ``bench_figures.py enable-clocks`` prints the count as efficiency_enable_clocks, which must be 8 at every corner.
 
 Leakage of the standard pmos at 125 C
 -------------------------------------

@@ -77,6 +77,58 @@ def unknown_levels_command(arguments):
     print(f"unknown_outputs = {len(unknown)}")
 
 
+def read_traces(path, count):
+    """Columns of an ngspice wrdata file, as one time vector and count signal vectors."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: '{line.strip()}' is not a row of numbers") from None
+        if len(row) != 2*count or not all(math.isfinite(value) for value in row):
+            raise FigureError(f"{path}:{number}: expected {2*count} finite columns, got '{line.strip()}'")
+        rows.append(row)
+    if len(rows) < 2:
+        raise FigureError(f"{path}: fewer than two rows")
+    time = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise FigureError(f"{path}: time does not rise")
+    return time, [[row[2*index + 1] for row in rows] for index in range(count)]
+
+
+def rising_crossings(time, signal, supply):
+    """Times where the signal rises through half the supply, interpolated between points."""
+    margin = [value - rail/2 for value, rail in zip(signal, supply)]
+    crossings = []
+    for index in range(1, len(time)):
+        before, after = margin[index - 1], margin[index]
+        if before < 0 <= after:
+            fraction = -before/(after - before)
+            crossings.append(time[index - 1] + fraction*(time[index] - time[index - 1]))
+    return crossings
+
+
+def enable_clocks(time, supply, reset, clock, enable):
+    """Rising clock edges after the power-on reset's release up to the enable's rise."""
+    releases = rising_crossings(time, reset, supply)
+    enables = rising_crossings(time, enable, supply)
+    if not releases:
+        raise FigureError("the power-on reset never releases")
+    if not enables:
+        raise FigureError("the enable never rises")
+    release, enabled = releases[0], enables[0]
+    if enabled <= release:
+        raise FigureError(f"the enable rises at {enabled:.4g} s, before the reset releases at {release:.4g} s")
+    return sum(1 for edge in rising_crossings(time, clock, supply) if release < edge < enabled)
+
+
+def enable_clocks_command(arguments):
+    time, (supply, reset, clock, enable) = read_traces(arguments.file, 4)
+    print(f"enable_clocks = {enable_clocks(time, supply, reset, clock, enable)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -87,6 +139,9 @@ def main(argv=None):
     levels.add_argument("file", nargs="?", default=None)
     levels.add_argument("--outputs", type=int, required=True)
     levels.set_defaults(run=unknown_levels_command, default_file="logic_levels.txt")
+    clocks = commands.add_parser("enable-clocks", help="clock edges from the power-on reset to EN_S2")
+    clocks.add_argument("file", nargs="?", default=None)
+    clocks.set_defaults(run=enable_clocks_command, default_file="enable.txt")
     arguments = parser.parse_args(argv)
     if arguments.file is None:
         arguments.file = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.default_file

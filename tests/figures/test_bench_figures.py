@@ -97,5 +97,80 @@ class SettledError(unittest.TestCase):
             self.assertNotIn("err_mv", output)
 
 
+def pulse_level(time, rise, fall, edge=1e-9, high=1.8):
+    """Level of a trapezoid that rises at rise and falls at fall, with linear edges."""
+    if time <= rise:
+        return 0.0
+    if time <= rise + edge:
+        return high*(time - rise)/edge
+    if time <= fall:
+        return high
+    if time <= fall + edge:
+        return high*(1 - (time - fall)/edge)
+    return 0.0
+
+
+def clock_level(time, first_rise, period):
+    if time < first_rise:
+        return 0.0
+    phase = (time - first_rise) % period
+    return pulse_level(phase, 0.0, period/2)
+
+
+def enable_trace(release=0.32e-6, enable=1.801e-6, period=0.2e-6, inverted=False, stop=2.5e-6):
+    lines = []
+    for index in range(int(stop/0.5e-9) + 1):
+        time = index*0.5e-9
+        clock = clock_level(time, 0.2e-6, period)
+        if inverted:
+            clock = 1.8 - clock
+        columns = (1.8, pulse_level(time, release, 1.0), clock, pulse_level(time, enable, 1.0))
+        lines.append(" ".join(f"{time:.6e} {value:.6e}" for value in columns))
+    return "\n".join(lines) + "\n"
+
+
+def run_clocks(text):
+    return run_command("enable-clocks", text)
+
+
+class EnableClocks(unittest.TestCase):
+
+    def test_known_count(self):
+        status, output, _ = run_clocks(enable_trace())
+        self.assertEqual(status, 0)
+        self.assertIn("enable_clocks = 8", output)
+
+    def test_twice_the_clock_rate(self):
+        status, output, _ = run_clocks(enable_trace(period=0.1e-6))
+        self.assertEqual(status, 0)
+        self.assertIn("enable_clocks = 15", output)
+
+    def test_falling_edges_are_not_counted(self):
+        status, output, _ = run_clocks(enable_trace(inverted=True))
+        self.assertEqual(status, 0)
+        self.assertIn("enable_clocks = 7", output)
+
+    def test_enable_before_release_fails(self):
+        status, output, errors = run_clocks(enable_trace(release=1.9e-6, enable=1.0e-6))
+        self.assertEqual(status, 1)
+        self.assertNotIn("enable_clocks", output)
+        self.assertIn("before the reset releases", errors)
+
+    def test_missing_edges_fail(self):
+        for text in (enable_trace(release=3e-6), enable_trace(enable=3e-6)):
+            status, output, _ = run_clocks(text)
+            self.assertEqual(status, 1)
+            self.assertNotIn("enable_clocks", output)
+
+    def test_missing_or_garbled_file_fails(self):
+        good = enable_trace().splitlines()
+        for text in (None, "", "\n".join(good[:10] + ["0 1 2"] + good[10:]),
+                     "\n".join(good[:10] + [good[10].replace("1.800000e+00", "x", 1)] + good[11:]),
+                     "\n".join(good[:10] + [good[8]] + good[10:])):
+            status, output, _ = run_clocks(text)
+            self.assertEqual(status, 1)
+            self.assertNotIn("enable_clocks", output)
+
+
 if __name__ == "__main__":
     unittest.main()
