@@ -33,7 +33,10 @@ wensley-rail regulation, 50 uA then a step to 500 uA
 * The fast corner leaks about 3 uA into VOUT at 125 C while the array waits for its enable, so VOUT
 * starts 25 mV low there and reaches the set point near the enable instead of the overshoot trip.
 .param vout_start = {vdd > 1.9 ? 0.975 : 1.0}
-.param vctrl_start = {vdd < 1.7 ? 0.61 : vdd < 1.9 ? 0.55 : 0.44}
+* with slow devices at 1.77 and 1.78 V the VCO ran near its floor from 0.55 V, and the decoder's
+* sequence enabled the roles only after 40 us
+.include benches/include/process_shift.spice
+.param vctrl_start = {vdd < 1.7 ? 0.61 : vdd < 1.9 ? (process_shift > 0.5 ? 0.61 : 0.55) : 0.44}
 
 * times after the array is enabled
 * the light-load loop settles with a time constant near 20 us, and the light window holds at least

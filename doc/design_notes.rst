@@ -162,7 +162,9 @@ In a 30-seed run of the amplifier alone the input pair gave 3.4 mV of a 4.0 mV o
 
 Crossings
 ---------
-``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run on the cells of commit ea185ab found these. The VCO maximum read 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz, which the VCO ceiling below mends. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode and the regulation runs at 1.77 and 1.78 V with slow devices were not run.
+``make crossings`` runs the block benches and the short row benches at five crossings: slow devices at 125 C and 1.62 V, fast devices at -40 C and 1.98 V, fast devices at 125 C and 1.62 V, slow devices with low resistors and capacitors at -40 C and 1.62 V, and fast devices with high ones at 125 C and 1.98 V. A run on the cells of commit ea185ab found these. The VCO maximum read 51.4 MHz with fast devices at 125 C and 1.62 V and 41.1 MHz with slow devices at 125 C, above 40 MHz, which the VCO ceiling below mends. With fast devices, high passives, 125 C and 1.98 V the error amplifier loop's DC sweep crosses the 1.0 V VCTRL level three times, so that bench gives no margin there (67.8 degrees at 0.70 V). The worst test-path error is 17.1 mV with fast devices at 125 C and 1.62 V. The power-on reset releases at 1.17 to 1.42 V after 0.61 to 1.17 us, the bias starts at every crossing, the non-overlap dead time stays within 2.4 to 4.9 ns, the droop trip within 947.3 to 949.8 mV and the op-amp margins above 60 degrees. The vco_tb search for 10 MHz printed a failed measure at two crossings and still gave its figures. The start-ups in each NX mode were not run.
+
+Regulation with slow devices on either side of the ratio change ran through ``signoff sim`` at ss_1v62_m40c with the supply at 1.77 V (2/3) and 1.78 V (3/5), extracted units. From the deck's VCTRL of 0.55 V for that supply range the VCO ran near its floor while the array waited for its enable, and the decoder's sequence enabled the roles only at 40 us, too late for the step. From 0.61 V, which the deck now takes with slow devices between 1.7 and 1.9 V, the roles came on at 17.8 and 17.9 us. At 1.78 V on 3/5, with 68 mV of headroom at 500 uA, VOUT read 1001.1 mV at 50 uA (985.6 to 1013.8 mV, 0.38 MHz) and 1003.0 mV at 500 uA (997.1 to 1006.8 mV, 5.3 MHz), the undershoot 71.2 mV, and both comparators stayed idle. At 1.77 V on 2/3 the 50 uA window held fewer than two clock periods, so the run gave no figure. There 2/3 leaves 180 mV of headroom, so each clock edge lifts VOUT by up to 80 mV and the VCO waits several microseconds at its floor for the 50 uA load to bring it back. VOUT spanned 958.5 to 1041.1 mV in that window, with both comparators idle. This is the light-load limit cycle of high headroom, which the light mode is to cure.
 
 Drawn power units
 -----------------

@@ -26,6 +26,19 @@ done | xargs -P "$jobs" -n 2 sh -c '
     echo "FAILED $bench $corner (see $out)"
   fi' "$folder" "$root" 2>&1 | sort > "$folder/runs.txt"
 
+# regulation on either side of the ratio change with slow devices, through signoff sim
+for supply in 1.77 1.78; do
+  run="$folder/regulation_ss_$supply"
+  rm -rf "$run"
+  if (cd "$root" && signoff sim signoff/wensley_rail.toml regulation --corner ss_1v62_m40c \
+        --at vdd="$supply" -j 1 --out "$run") > "$run.log" 2>&1; then
+    echo "done regulation ss_1v62_m40c vdd=$supply"
+  else
+    echo "FAILED regulation ss_1v62_m40c vdd=$supply (see $run.log)"
+  fi
+  cat "$run"/spec/regulation/*/run.log > "$run.figures" 2>/dev/null
+done >> "$folder/runs.txt"
+
 # figures by bench and crossing
 for file in "$folder"/*.figures; do
   name=$(basename "$file" .figures)

@@ -123,7 +123,7 @@ Pass the tests (the logic tests, the figure and layout tests, then `signoff run`
 
     .ci/run
 
-Run each block's shortest bench at the crossings of the ranges (slow devices hot, fast devices cold, fast devices hot at 1.62 V, and passives against transistors), outside CI, with the figures in build/crossings:
+Run each block's shortest bench at the crossings of the ranges (slow devices hot, fast devices cold, fast devices hot at 1.62 V, and passives against transistors), and regulation with slow devices at 1.77 V on 2/3 and at 1.78 V on 3/5, outside CI, with the figures in build/crossings:
 
     make crossings
 
