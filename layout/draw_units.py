@@ -212,7 +212,8 @@ def mim(sheet, left, bottom):
 
 
 # each slot: switch, pull-down and pull-up of its driver, and the rails of the switch ring, the
-# pull-down and the pull-up; "deep" puts the pull-down and switch in one deep n-well on VNEG
+# pull-down and the pull-up; "deep" puts the pull-down and switch in one deep n-well on VNEG, and
+# "boost" draws the gate bootstrap left of the slot and gives the pull-down a deep n-well of its own
 LOW_SLOTS = {
     "N": dict(switch=("n", 30, 0.15, 6, "lvt"), down=("n", 1, 0.15, 1), up=("p", 2, 0.15, 1, "hvt"),
               rails=("VSS", "VSS", "VDD")),
@@ -224,6 +225,8 @@ HIGH_SLOTS = {
                rails=("VNEG", "VNEG", "VDD"), deep=True),
     "PT": dict(switch=("p", 120, 0.5, 12, "hv"), down=("n", 6, 0.5, 1, "hv"), up=("p", 15, 0.5, 2, "hv"),
                rails=("VPOS", "VSS", "VPOS")),
+    "PT2": dict(switch=("p", 120, 0.5, 12, "hv"), down=("n", 6, 0.5, 1, "hv"), up=("p", 15, 0.5, 2, "hv"),
+                rails=("VPOS", "BOOST2", "VPOS"), boost=True),
     "NB": dict(switch=("n", 30, 0.15, 6, "lvt"), down=("n", 1, 0.15, 1), up=("p", 2, 0.15, 1),
                rails=("VSS", "VSS", "VDD")),
     "PB": dict(switch=("p", 80, 0.5, 8, "lvt"), down=("n", 1, 0.15, 1), up=("p", 2, 0.15, 1),
@@ -232,7 +235,7 @@ HIGH_SLOTS = {
 ORDER = ["NT1", "PT1", "NB1", "PB1", "NT2", "PT2", "NB2", "PB2"]
 UNITS = {
     "wr_power_unit": (["VSS", "VDD"], lambda name: LOW_SLOTS[name[0]]),
-    "wr_power_unit_hv": (["VSS", "VDD", "VNEG", "VPOS"], lambda name: HIGH_SLOTS[name[:2]]),
+    "wr_power_unit_hv": (["VSS", "VDD", "VNEG", "VPOS"], lambda name: HIGH_SLOTS.get(name, HIGH_SLOTS[name[:2]])),
 }
 
 
@@ -246,6 +249,80 @@ def deep_well(sheet, devices):
     sheet.grow("dnwell", well, -0.5)
     sheet.grow("hvi", well, 0.0)
     return tie, well
+
+
+def draw_boost(sheet, slot_x, y, ties):
+    """Bootstrap of the PT2 gate left of its slot: kick capacitor, clamp in its own deep n-well, kick inverter."""
+    capacitor = small_mim(sheet, slot_x + 1.0, y + 3.8, 10.0)
+    clamp = Device("n", 10, 0.5, 1, "hv")
+    clamp_x = capacitor[0][2] + 3.0 + 3.2
+    clamp.draw(sheet, clamp_x + clamp.side + RING, y)
+    well_tie, well = deep_well(sheet, [clamp])
+    ties.append((well_tie, "VDD", well[0] + 0.7))
+
+    kick_down = Device("n", 1, 2, 1, "hv")
+    kick_down.draw(sheet, well[2] + 4.0 + kick_down.side + RING, y)
+    kick_up = Device("p", 4, 0.5, 1, "hv")
+    kick_up.draw(sheet, kick_down.ring[2] + 1.6 + kick_up.side + RING + kick_up.well_margin(), y)
+    ties += [(kick_down.tie, "VSS", kick_down.ring[0] + 0.2), (kick_up.tie, "VDD", kick_up.ring[0] + 0.2)]
+
+    # clamp drain down to VSS
+    drain = clamp.drain
+    sheet.box("met2", drain[2] - 0.5, 0.0, drain[2], drain[3])
+    sheet.via("met2", "met3", drain[2] - 0.5, 0.0, drain[2], 2.0)
+
+    # kick inverter output to the bottom plate
+    sheet.box("met2", kick_down.drain[0], y + 0.1, kick_up.drain[2], y + 0.85)
+    sheet.via("met2", "met3", kick_up.drain[0], y + 2.9, kick_up.drain[2], y + 3.8)
+    sheet.box("met3", capacitor[0][0], y + 2.9, kick_up.drain[2], y + 3.8)
+    parts = dict(capacitor=capacitor, clamp=clamp, kick=(kick_down, kick_up))
+    return kick_up.well[2] + 2.5, parts
+
+
+def join_boost(sheet, parts, up, down, channel, input_y, route_y):
+    """BOOST2 along met2 above the rings, PT2 to the clamp gate, GT2P to the kick inverter."""
+    clamp = parts["clamp"]
+    plate3, plate4 = parts["capacitor"]
+    corridor = route_y - 0.8
+    top_tap(sheet, clamp, corridor + 0.35)
+    right = top_tap(sheet, down, corridor + 0.35)[1]
+    pad = (plate3[2] + 1.5, corridor - 0.45, plate3[2] + 2.3, corridor + 0.35)
+    sheet.box("met2", pad[0], corridor, right, corridor + 0.35)
+    sheet.via("met2", "met4", *pad)
+    sheet.box("met4", plate4[0], plate4[1], pad[2], plate4[3])
+
+    centre = (clamp.gate[0] + clamp.gate[2]) / 2
+    sheet.box("met1", centre - 0.2, clamp.gate[1], centre + 0.2, route_y + 0.5)
+    sheet.via("met1", "met2", centre - 0.25, route_y, centre + 0.25, route_y + 0.5)
+    sheet.box("met2", centre - 0.25, route_y, channel, route_y + 0.5)
+
+    kick_down, kick_up = parts["kick"]
+    for device in (kick_down, kick_up):
+        middle = (device.gate[0] + device.gate[2]) / 2
+        sheet.box("met1", middle - 0.2, device.gate[1], middle + 0.2, input_y + 0.4)
+    sheet.box("met1", (kick_down.gate[0] + kick_down.gate[2]) / 2 - 0.2, input_y,
+              (up.gate[0] + up.gate[2]) / 2 + 0.2, input_y + 0.4)
+
+
+def small_mim(sheet, left, bottom, side):
+    """Single MIM: met3 bottom plate, met4 top plate; returns both plates."""
+    right, top = left + side, bottom + side
+    sheet.box("capm", left, bottom, right, top)
+    sheet.cuts("via3", left + 1.0, bottom + 1.0, right - 1.0, top - 1.0, 2.0)
+    plate4 = sheet.box("met4", left - 0.5, bottom - 0.5, right + 0.5, top + 0.5)
+    plate3 = sheet.box("met3", left - 0.14, bottom - 0.14, right + 0.14, top + 0.14)
+    return plate3, plate4
+
+
+def top_tap(sheet, device, height):
+    """met2 riser from the right end of a ring's upper side, up to the height given."""
+    ring = device.ring
+    x0, x1 = ring[2] - 0.8, ring[2]
+    sheet.cuts("mcon", x0 + 0.1, ring[3] - RING + 0.06, x1 - 0.1, ring[3] - 0.06)
+    sheet.box("met1", x0, ring[3] - RING, x1, ring[3] + 0.5)
+    sheet.via("met1", "met2", x0, ring[3], x1, ring[3] + 0.5)
+    sheet.box("met2", x0, ring[3], x1, height)
+    return x0, x1
 
 
 def draw_unit(name):
@@ -266,10 +343,18 @@ def draw_unit(name):
         switch, down, up = (Device(*slot[key]) for key in ("switch", "down", "up"))
         switch_rail, down_rail, up_rail = slot["rails"]
         deep = slot.get("deep", False)
+        boost = slot.get("boost", False)
+        if boost:
+            slot_x, parts = draw_boost(sheet, slot_x, y, ties)
         up.draw(sheet, slot_x + up.side + RING + up.well_margin(), y)
-        x = up.well[2] + (6.6 if deep else 1.6)
+        x = up.well[2] + (6.6 if deep or boost else 1.6)
         down.draw(sheet, x + down.side + RING, y)
         x = down.ring[2] + 2.2 + (switch.well_margin() if switch.kind == "p" else 0.0)
+        if boost:
+            # the pull-down has an isolated p-well of its own, kept 4.5 um from the switch's n-well
+            well_tie, well = deep_well(sheet, [down])
+            ties.append((well_tie, "VDD", well[0] + 0.7))
+            x = well[2] + 4.5 + switch.well_margin()
         switch.draw(sheet, x + switch.side + RING, y, source_bus=True)
         right = switch.well[2] if switch.kind == "p" else switch.ring[2]
         if deep:
@@ -277,11 +362,12 @@ def draw_unit(name):
             ties.append((well_tie, "VDD", well[0] + 0.7))
             right = well[2] + 4.0
         slot_x = right + 2.5
-        ties += [(up.tie, up_rail, up.ring[0] + 0.2), (down.tie, down_rail, down.ring[0] + 0.2),
-                 (switch.tie, switch_rail, switch.ring[0] + 0.2)]
+        ties += [(up.tie, up_rail, up.ring[0] + 0.2), (switch.tie, switch_rail, switch.ring[0] + 0.2)]
+        if not boost:
+            ties.append((down.tie, down_rail, down.ring[0] + 0.2))
 
         # input: both driver gates on met1 above the rings
-        input_y = max(up.ring[3], down.ring[3]) + (2.5 if deep else 0.5)
+        input_y = max(up.ring[3], down.ring[3]) + (2.5 if deep or boost else 0.5)
         for device in (up, down):
             centre = (device.gate[0] + device.gate[2]) / 2
             sheet.box("met1", centre - 0.2, device.gate[1], centre + 0.2, input_y + 0.4)
@@ -298,6 +384,8 @@ def draw_unit(name):
         sheet.box("met2", channel, route_y, gate_centre + 0.25, route_y + 0.5)
         sheet.box("met2", gate_centre - 0.25, switch.gate[1], gate_centre + 0.25, route_y + 0.5)
         sheet.via("met1", "met2", gate_centre - 0.25, switch.gate[1], gate_centre + 0.25, switch.gate[3])
+        if boost:
+            join_boost(sheet, parts, up, down, channel, input_y, route_y)
 
         # source to its terminal, drain up to the plate
         terminals.setdefault(switch_name[1:], []).append(switch)
@@ -322,11 +410,18 @@ def draw_unit(name):
     plate3, plate4 = mim(sheet, mim_left, mim_bottom)
     for switch_name, switch in drains.items():
         drain = switch.drain
-        if switch_name[1] == "B":
-            sheet.box("met3", drain[0], drain[1], drain[2], plate3[1] + 1.0)
-        else:
+        metal, plate = ("met3", plate3) if switch_name[1] == "B" else ("met4", plate4)
+        if metal == "met4":
             sheet.via("met3", "met4", *drain)
-            sheet.box("met4", drain[0], drain[1], drain[2], plate4[1] + 1.0)
+        if drain[2] <= plate[2] - 1.0:
+            sheet.box(metal, drain[0], drain[1], drain[2], plate[1] + 1.0)
+            continue
+
+        # drains right of the stack turn left below it
+        strap = route_y + (2.0 if metal == "met4" else 4.0)
+        sheet.box(metal, drain[0], drain[1], drain[2], strap + 2.0)
+        sheet.box(metal, plate[2] - 6.0, strap, drain[2], strap + 2.0)
+        sheet.box(metal, plate[2] - 6.0, strap, plate[2] - 1.0, plate[1] + 1.0)
     sheet.label("met4", "TOP", plate4[0] + 1, plate4[3] - 3, plate4[0] + 3, plate4[3] - 1)
     sheet.label("met3", "BOT", plate3[0] + 0.2, plate3[3] - 3, plate3[0] + 2.2, plate3[3] - 1)
     return layout
