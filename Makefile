@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 CONFIG := signoff/wensley_rail.toml
 ARRAY_CONFIG := signoff/wensley_rail_array.toml
-UNITS := wr_power_unit wr_power_unit_hv
+UNITS := wr_power_unit wr_power_unit_hv wr_power_unit_sx
 GDS := $(UNITS:%=build/gds/%.gds)
 EXTRACTED := $(UNITS:%=build/units/%.spice)
 DECODER := build/rtl/wr_decoder.spice

@@ -4,6 +4,7 @@ wensley-rail regulation, 50 uA then a step to 500 uA
 .param vdd=1.8
 .include cells/wr_power_unit.spice
 .include cells/wr_power_unit_hv.spice
+.include cells/wr_power_unit_sx.spice
 .include cells/wr_phase_gate.spice
 .include cells/wr_ls_neg.spice
 .include cells/wr_ls_pos.spice

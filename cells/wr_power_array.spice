@@ -25,18 +25,20 @@ XGNMb PH2 PH1 EN_NM HN_VOUT HP_VOUT VDD VSS VSS VDD HN_NM HP_NM NMb_T1N NMb_T1P 
 XUNMb0 VOUT VSS VDD NM NMb_T1N NMb_T1P NMb_B1N NMb_B1P NMb_T2N NMb_T2P NMb_B2N NMb_B2P VDD VSS wr_power_unit
 
 * SX: half a switches T1 and B1 in PH1, half b in PH2
+* only these units bootstrap their T2 pmos, which joins the top plate to VOUT; the NX units' T2 pmos
+* joins NX and has its full drive, and a bootstrap there added its VPOS charge to the load on NX
 XGSXa PH1 PH2 EN_SX MODE_B MODE HN_VOUT HP_VOUT MODE_B MODE HN_OUT1 HP_OUT1 SXa_T1N SXa_T1P SXa_B1N SXa_B1P SXa_T2N SXa_T2P SXa_B2N SXa_B2P VDD VSS wr_phase_gate
 XLNSXaT1 SXa_T1N SXa_T1NL VDD VSS VNEG wr_ls_neg
 XLPSXaT1 SXa_T1P SXa_T1PL VDD VSS VPOS wr_ls_pos
 XLNSXaT2 SXa_T2N SXa_T2NL VDD VSS VNEG wr_ls_neg
 XLPSXaT2 SXa_T2P SXa_T2PL VDD VSS VPOS wr_ls_pos
-XUSXa0 NX VOUT VOUT OUT1 SXa_T1NL SXa_T1PL SXa_B1N SXa_B1P SXa_T2NL SXa_T2PL SXa_B2N SXa_B2P VDD VSS VNEG VPOS wr_power_unit_hv
+XUSXa0 NX VOUT VOUT OUT1 SXa_T1NL SXa_T1PL SXa_B1N SXa_B1P SXa_T2NL SXa_T2PL SXa_B2N SXa_B2P VDD VSS VNEG VPOS wr_power_unit_sx
 XGSXb PH2 PH1 EN_SX MODE_B MODE HN_VOUT HP_VOUT MODE_B MODE HN_OUT1 HP_OUT1 SXb_T1N SXb_T1P SXb_B1N SXb_B1P SXb_T2N SXb_T2P SXb_B2N SXb_B2P VDD VSS wr_phase_gate
 XLNSXbT1 SXb_T1N SXb_T1NL VDD VSS VNEG wr_ls_neg
 XLPSXbT1 SXb_T1P SXb_T1PL VDD VSS VPOS wr_ls_pos
 XLNSXbT2 SXb_T2N SXb_T2NL VDD VSS VNEG wr_ls_neg
 XLPSXbT2 SXb_T2P SXb_T2PL VDD VSS VPOS wr_ls_pos
-XUSXb0 NX VOUT VOUT OUT1 SXb_T1NL SXb_T1PL SXb_B1N SXb_B1P SXb_T2NL SXb_T2PL SXb_B2N SXb_B2P VDD VSS VNEG VPOS wr_power_unit_hv
+XUSXb0 NX VOUT VOUT OUT1 SXb_T1NL SXb_T1PL SXb_B1N SXb_B1P SXb_T2NL SXb_T2PL SXb_B2N SXb_B2P VDD VSS VNEG VPOS wr_power_unit_sx
 
 * NX: half a switches T1 and B1 in PH1, half b in PH2
 XGNXa PH1 PH2 EN_NX MODE_B MODE HN_VOUT HP_VOUT MODE_B MODE MODE_B MODE NXa_T1N NXa_T1P NXa_B1N NXa_B1P NXa_T2N NXa_T2P NXa_B2N NXa_B2P VDD VSS wr_phase_gate

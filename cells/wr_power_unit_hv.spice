@@ -31,19 +31,8 @@ XDPT1n PT1 GT1P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 p
 XDPT1p PT1 GT1P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.58 ps=35.16
 XDNT2n NT2 GT2N VNEG VNEG sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDNT2p NT2 GT2N VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XDPT2n PT2 GT2P BOOST2 BOOST2 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDPT2n PT2 GT2P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDPT2p PT2 GT2P VPOS VPOS sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 nf=2 ad=2.18 as=4.35 pd=17.58 ps=35.16
-
-* bootstrap of the T2 pmos gate
-* in S2X, T2 is VOUT, where at 5/7 slow and cold the pmos had only VOUT of gate drive and read
-* 12 kohm; its pull-down ends on BOOST2, which the clamp holds at VSS while PT2 is high, and KICK2
-* then falls and takes PT2 about 0.8 V below VSS, where the pmos reads under 200 ohm
-* the pull-down and the clamp sit in an isolated p-well on BOOST2, in deep n-well on VDD
-XBCL2 VSS PT2 BOOST2 BOOST2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XBC2 BOOST2 KICK2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* the long pull-down lets PT2 fall near VSS before the kick
-XBKn2 KICK2 GT2P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBKp2 KICK2 GT2P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * final drivers of the bottom plate switches
 XDNB1n NB1 GB1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -235,7 +235,8 @@ HIGH_SLOTS = {
 ORDER = ["NT1", "PT1", "NB1", "PB1", "NT2", "PT2", "NB2", "PB2"]
 UNITS = {
     "wr_power_unit": (["VSS", "VDD"], lambda name: LOW_SLOTS[name[0]]),
-    "wr_power_unit_hv": (["VSS", "VDD", "VNEG", "VPOS"], lambda name: HIGH_SLOTS.get(name, HIGH_SLOTS[name[:2]])),
+    "wr_power_unit_hv": (["VSS", "VDD", "VNEG", "VPOS"], lambda name: HIGH_SLOTS[name[:2]]),
+    "wr_power_unit_sx": (["VSS", "VDD", "VNEG", "VPOS"], lambda name: HIGH_SLOTS.get(name, HIGH_SLOTS[name[:2]])),
 }
 
 
@@ -260,7 +261,7 @@ def draw_boost(sheet, slot_x, y, ties):
     well_tie, well = deep_well(sheet, [clamp])
     ties.append((well_tie, "VDD", well[0] + 0.7))
 
-    kick_down = Device("n", 1, 2, 1, "hv")
+    kick_down = Device("n", 2, 0.5, 1, "hv")
     kick_down.draw(sheet, well[2] + 4.0 + kick_down.side + RING, y)
     kick_up = Device("p", 4, 0.5, 1, "hv")
     kick_up.draw(sheet, kick_down.ring[2] + 1.6 + kick_up.side + RING + kick_up.well_margin(), y)
@@ -279,8 +280,8 @@ def draw_boost(sheet, slot_x, y, ties):
     return kick_up.well[2] + 2.5, parts
 
 
-def join_boost(sheet, parts, up, down, channel, input_y, route_y):
-    """BOOST2 along met2 above the rings, PT2 to the clamp gate, GT2P to the kick inverter."""
+def join_boost(sheet, parts, up, down, input_y, route_y):
+    """BOOST2 along met2 above the rings, KICK2 to the clamp gate, GT2P to the kick inverter."""
     clamp = parts["clamp"]
     plate3, plate4 = parts["capacitor"]
     corridor = route_y - 0.8
@@ -291,10 +292,14 @@ def join_boost(sheet, parts, up, down, channel, input_y, route_y):
     sheet.via("met2", "met4", *pad)
     sheet.box("met4", plate4[0], plate4[1], pad[2], plate4[3])
 
+    # clamp gate over met2 onto a tab of the kick plate
     centre = (clamp.gate[0] + clamp.gate[2]) / 2
     sheet.box("met1", centre - 0.2, clamp.gate[1], centre + 0.2, route_y + 0.5)
     sheet.via("met1", "met2", centre - 0.25, route_y, centre + 0.25, route_y + 0.5)
-    sheet.box("met2", centre - 0.25, route_y, channel, route_y + 0.5)
+    tab = (plate3[2] - 1.5, plate3[3] - 1.0, plate3[2] - 0.5, route_y + 0.5)
+    sheet.box("met2", tab[0], route_y, centre + 0.25, route_y + 0.5)
+    sheet.via("met2", "met3", tab[0], route_y, tab[2], route_y + 0.5)
+    sheet.box("met3", *tab)
 
     kick_down, kick_up = parts["kick"]
     for device in (kick_down, kick_up):
@@ -385,7 +390,7 @@ def draw_unit(name):
         sheet.box("met2", gate_centre - 0.25, switch.gate[1], gate_centre + 0.25, route_y + 0.5)
         sheet.via("met1", "met2", gate_centre - 0.25, switch.gate[1], gate_centre + 0.25, switch.gate[3])
         if boost:
-            join_boost(sheet, parts, up, down, channel, input_y, route_y)
+            join_boost(sheet, parts, up, down, input_y, route_y)
 
         # source to its terminal, drain up to the plate
         terminals.setdefault(switch_name[1:], []).append(switch)
@@ -413,7 +418,7 @@ def draw_unit(name):
         metal, plate = ("met3", plate3) if switch_name[1] == "B" else ("met4", plate4)
         if metal == "met4":
             sheet.via("met3", "met4", *drain)
-        if drain[2] <= plate[2] - 1.0:
+        if drain[0] < plate[2] - 0.5:
             sheet.box(metal, drain[0], drain[1], drain[2], plate[1] + 1.0)
             continue
 

@@ -290,7 +290,8 @@ class Runner:
 
     def plates(self, swings):
         """Energy per period of the extracted plate parasitics of the enabled roles at their simulated swings."""
-        supplies = {"wr_power_unit": ["VSS", "VDD"], "wr_power_unit_hv": ["VSS", "VDD", "VNEG", "VPOS"]}
+        supplies = {"wr_power_unit": ["VSS", "VDD"], "wr_power_unit_hv": ["VSS", "VDD", "VNEG", "VPOS"],
+                    "wr_power_unit_sx": ["VSS", "VDD", "VNEG", "VPOS"]}
         capacitance = {cell: {plate: plate_capacitance(self.netlist_text, cell, plate, rails) for plate in ("top", "bot")}
                        for cell, rails in supplies.items()}
         counts = {"s2": 4, "s1": 2, "nm": 2, "sx": 2, "nx": 2}
@@ -298,7 +299,7 @@ class Runner:
         for role, count in counts.items():
             if not self.levels[f"en_{role}"]:
                 continue
-            unit = capacitance["wr_power_unit_hv" if role in ("sx", "nx") else "wr_power_unit"]
+            unit = capacitance[{"sx": "wr_power_unit_sx", "nx": "wr_power_unit_hv"}.get(role, "wr_power_unit")]
             top, bottom = swings[role]
             total += count * (plate_energy(unit["top"], top) + plate_energy(unit["bot"], bottom))
         return total
