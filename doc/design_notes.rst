@@ -202,7 +202,28 @@ In high mode VPOS is tied to NX and VNEG to VSS, so at 5/7 the pmos that joins t
 
 A bootstrapped gate was built and drawn. The T2 pull-down ends on a node below VSS instead of on VSS, a clamp gated by the pmos gate holds that node at VSS while the gate is high, and a slow inverter with a 0.2 pF MIM then kicks the gate to about -0.84 V at the slow corner (-0.78 and -0.73 V at typical and fast), where the pmos reads under 200 Ohm. The pull-down and the clamp share an isolated p-well in a deep n-well on VDD. The HV unit grew from 39,671 to 49,661 um2, passed the kit's KLayout deck, Magic's rules and LVS, and unit_loss_hv read 24.6, 24.7 and 30.8 uW. Each HV unit then draws about 1.7 uA more from VPOS at 10 MHz, so the four HV units add about 7 uA to NX.
 
-With it 5/7 at the slow corner read -7.0 mV on the unit schematics and -8.4 and -8.5 mV on the extracted units, and 1/7, 2/7 and 6/7 on the schematics moved by at most 1.1 mV. On the extracted units 6/7 at the slow corner settled more slowly: -2.7 and -5.4 mV after 5 us phases, which gives no figure, and -4.6 mV after 16 us against -3.6 mV before. A kick capacitor of 7 um square did not cure it (-2.3 and -5.5 mV). The bootstrap is therefore not taken into the unit yet, and the cause of the slower settling, which may be the added VPOS load on NX or the NX units' own copy of the bootstrap, is not found.
+With it 5/7 at the slow corner read -7.0 mV on the unit schematics and -8.4 and -8.5 mV on the extracted units, and 1/7, 2/7 and 6/7 on the schematics moved by at most 1.1 mV. On the extracted units 6/7 at the slow corner settled more slowly: -2.7 and -5.4 mV after 5 us phases, which gives no figure, and -4.6 mV after 16 us against -3.6 mV before. A kick capacitor of 7 um square did not cure it (-2.3 and -5.5 mV). The cause and the fix follow.
+
+Bootstrap of the S2X units alone
+--------------------------------
+With the bootstrap in every HV unit, 6/7 at the slow corner read -4.46 and -6.33 mV against -2.91 and -3.67 mV without it (test_ratio at ss_1v62_m40c, extracted units). The clamp was gated by PT2, so it let go as PT2 fell. PT2 then shared its charge with BOOST2 and stayed near 0.5 V until the 1/2 kick pull-down acted. In a bench of one unit at the slow corner the pmos gate reached 0.4 V 21.1 ns after its input, against 13.3 ns without the bootstrap, in a phase of about 37 ns, and in the converter the mean PT2 level of the S2X units drifted by 60 mV over the run, which set the slow tail. Every HV unit also drew 7.3 uA from VPOS instead of 5.5 to 5.8 uA. VPOS is fed from NX in high mode, so the current through the VPOS tie rose from 31.7 to 39.6 uA and NX fell from 1.804 to 1.780 V.
+
+The clamp is now gated by KICK2, which holds BOOST2 at VSS until the kick, and the kick pull-down is 2/0.5. In the same bench the gate reaches 0.4 V after 15.3 ns and settles near -0.65 V at the slow corner, -0.55 V at typical and -0.40 V at the fast corner, where the clamp conducts slightly at the bottom of the kick. Only the S2X units take the bootstrap, as wr_power_unit_sx (49,345 um2 against 39,671 um2). The NX units keep the plain HV unit, because their T2 pmos joins NX and already has its full drive. With the new clamp in all four units, 6/7 at typical read -4.80 mV, 1.1 mV worse than without the bootstrap, because of the VPOS load on NX.
+
+========  ======  ================  ==================
+Ratio     Corner  Plain HV (mV)     S2X bootstrap (mV)
+========  ======  ================  ==================
+5/7       ss      +38.6, +35.6      -6.99, -6.91
+6/7       ss      -2.91, -3.67      -3.89, -4.38
+6/7       tt      -3.50, -3.67      -3.92, -4.12
+6/7       ff      -3.06, -3.34      -3.71, -3.82
+2/7       ss      2.89, 3.02        3.26, 2.94
+1/7       ss      1.62, 1.61        1.65, 1.67
+1/7       tt      1.96, 1.92        1.93, 1.96
+1/7       ff      3.60, 3.59        3.60, 3.60
+========  ======  ================  ==================
+
+The figures are settled from above and from below (``signoff sim`` test_ratio, extracted units, 5 us phases at the slow corner and 3.5 us elsewhere). 5/7 reads -5.63 mV at typical and -5.95 mV at the fast corner. unit_loss_sx reads 24.5, 22.5 and 30.7 uW at tt, ss and ff. In high mode the VPOS tie still carries about 4 uA more than with the plain units, which costs 6/7 about 0.5 to 0.7 mV at every corner.
 
 Integrator clamp leakage and the ea_loop crossing
 -------------------------------------------------

@@ -70,14 +70,15 @@ The efficiency deck keeps the logic as kit-cell transistors and runs at the defa
 
 ## Drawn power units
 
-The power units wr_power_unit and wr_power_unit_hv are drawn by one klayout.db script, layout/draw_units.py, which writes build/gds. Each unit is a 173 um square stacked MIM (cap_mim_m3_2 over cap_mim_m3_1, 120 pF) above a row of eight phase switches, each in its own guard ring with its final driver to its left. The supply rails run in met3 along the lower edge, the terminals T1, B1, T2 and B2 in met3 across each switch pair, and the driver inputs in met1 above the driver rings. The HV unit holds its nmos top-plate switches and their pull-downs on VNEG in a deep n-well inside an n-well ring tied to VDD, and its pmos top-plate switches in n-wells on VPOS. Both units pass the kit's KLayout deck, Magic's full rules and LVS in signoff/wensley_rail_array.toml, which also holds one row on each unit alone, its loss as a 2:1 stage from VDD into 125 uA at 4.3 MHz (benches/unit_loss.sp).
+The power units wr_power_unit, wr_power_unit_hv and wr_power_unit_sx are drawn by one klayout.db script, layout/draw_units.py, which writes build/gds. Each unit is a 173 um square stacked MIM (cap_mim_m3_2 over cap_mim_m3_1, 120 pF) above a row of eight phase switches, each in its own guard ring with its final driver to its left. The supply rails run in met3 along the lower edge, the terminals T1, B1, T2 and B2 in met3 across each switch pair, and the driver inputs in met1 above the driver rings. The HV unit holds its nmos top-plate switches and their pull-downs on VNEG in a deep n-well inside an n-well ring tied to VDD, and its pmos top-plate switches in n-wells on VPOS. The S2X unit is the HV unit with a bootstrapped gate for its T2 pmos, the switch from the S2X top plate to VOUT: a 0.2 pF MIM kicks that gate about 0.65 V below VSS at the slow corner, so that 5/7 and 6/7 settle with slow devices at 1.62 V and -40 C. The NX units keep the plain HV unit. All three units pass the kit's KLayout deck, Magic's full rules and LVS in signoff/wensley_rail_array.toml, which also holds one row on each unit alone, its loss as a 2:1 stage from VDD into 125 uA at 4.3 MHz (benches/unit_loss.sp).
 
 | unit | size | area | extracted bottom plate to VSS | extracted top plate to VSS |
 |---|---|---|---|---|
 | wr_power_unit | 186 x 205 um | 38,037 um2 | 452 fF | 28 fF |
 | wr_power_unit_hv | 188 x 211 um | 39,671 um2 | 452 fF | 27 fF |
+| wr_power_unit_sx | 234 x 211 um | 49,345 um2 | 457 fF | 27 fF |
 
-Every whole-converter bench takes the extracted units (capacitance only), with the fingers of each transistor merged back into one device with nf by scripts/merge_fingers.py, so that the deck keeps its instance count. The pictures doc/wr_power_unit.png and doc/wr_power_unit_hv.png are made from the GDS by layout/render_units.py (`make pictures`).
+Every whole-converter bench takes the extracted units (capacitance only), with the fingers of each transistor merged back into one device with nf by scripts/merge_fingers.py, so that the deck keeps its instance count. The pictures doc/wr_power_unit.png, doc/wr_power_unit_hv.png and doc/wr_power_unit_sx.png are made from the GDS by layout/render_units.py (`make pictures`).
 
 ## Simulation of the whole converter
 
