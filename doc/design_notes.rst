@@ -118,7 +118,7 @@ The HV unit therefore takes the main unit's 120 pF and its lvt bottom switches. 
 
 High-mode start from NX at 0 V
 ------------------------------
-The included initial state presets NX only for the codes whose rails it decodes (1/7 and 6/7). At 5/7 the run starts in high mode with NX at 0 V and locks with NX at 1.12 V and VPOS at 0.88 V, because VPOS follows NX through the static tie, stays below VDD, and the top-plate pmos switches never turn off. Presetting NX to VDD until EN_NX rises did not break the lock. From a corrected initial state 5/7 settles at about +44 mV at the slow corner with the 60 pF HV unit, because the S2X switch to VOUT has only about 1.16 V of gate drive at -40 C. A bootstrapped gate for that switch and a start sequence that holds WPOS_NX low until NX is above VDD are not built. The low-mode start from NX at 0 V (2/7 at the slow corner) settles at +2.2 mV.
+The included initial state presets NX only for the codes whose rails it decodes (1/7 and 6/7). At 5/7 the run starts in high mode with NX at 0 V and locks with NX at 1.12 V and VPOS at 0.88 V, because VPOS follows NX through the static tie, stays below VDD, and the top-plate pmos switches never turn off. Presetting NX to VDD until EN_NX rises did not break the lock. From a corrected initial state 5/7 settles at about +44 mV at the slow corner with the 60 pF HV unit, because the S2X switch to VOUT has only about 1.16 V of gate drive at -40 C. The bootstrapped gate below mends that switch. A start sequence that holds WPOS_NX low until NX is above VDD is not built. The low-mode start from NX at 0 V (2/7 at the slow corner) settles at +2.2 mV.
 
 Tolerances of the long benches
 ------------------------------

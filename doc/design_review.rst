@@ -72,8 +72,8 @@ Each row restates a fault found in the plan before design, with the fix and the 
      - idle_wells, a DC run of the array at every corner (rows idle_vneg and idle_vpos)
    * - the S2X switch to VOUT has about 1.16 V of drive at 5/7 and 2/7 at the slow corner
      - serious
-     - bootstrapped gate
-     - not built (s2x_gate_bootstrap)
+     - bootstrapped T2 gate in the S2X units alone (wr_power_unit_sx), the NX units keep the plain HV unit
+     - test_ratio at 5/7 and 2/7 at ss_1v62_m40c (rows ratio_5_7_slow and ratio_2_7_slow), unit_loss_sx
    * - sequencer steps faster than the output settles
      - moderate
      - 512 clocks per tap step
