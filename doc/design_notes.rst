@@ -142,6 +142,12 @@ Flops of the transistor logic in the efficiency deck
 ----------------------------------------------------
 Under the whole-converter tolerances a VCO edge fell inside a single time step, the internal nodes of a kit-cell flop jumped and rang from step to step (EN_S2 overshot to about 2.05 V, and a code register flipped while its input sat high), and the decoder saw a changed code and restarted its break-before-make sequence. At the slow corner every output read 0 V at the end of the first-cut run. A 0.5 ns step or Gear integration held at some corners and not at others. The efficiency deck now runs at the default tolerances with trtol=1 and a 2 ns step, and is clean at all three corners. It starts VCTRL at 0.77, 0.712 or 0.68 V, chosen by the kit's oxide corner parameter because a deck cannot read its corner, and its load follows EN_S2, so the converter never idles unloaded.
 
+Clock count of the transistor logic
+-----------------------------------
+Copies of the efficiency decks of the CI run of df1e342, run to 2.4 us, raised EN_S2 on the 10th rising clock after the power-on reset at typical and on the 4th at the fast corner, against the 8th in the RTL and at the slow corner. A deck of the decoder netlist alone reproduced it with the efficiency tolerances and 2 ns ceiling (6 at tt and ff). Its clock came from the kit clock mux, fed by a sine through a kit inverter so that no source breakpoint fell at the edges. The selects_on flop changed state while CLK was steady, about 1 ns before an edge. With a 0.1 ns ceiling the same deck counted 8 at both corners and followed the RTL sequence edge by edge, so the netlist is correct. Every flop takes CLK directly and reads 0 at the operating point, and the supply stayed within 1 mV, so clock skew, reset and supply noise are ruled out. Gear integration counted 4 at typical and never enabled at the fast corner.
+
+The truncation test floors the tolerance of every charge at chgtol, 1e-14 C by default, which is more than the internal nodes of a kit-cell flop hold, so the flip of such a node is not seen. With chgtol=1e-16 at trtol=1 the short deck counted 8 at tt and ff. In the short deck 1e-15 counted 7 and trtol=3 with 1e-16 counted 5 at the fast corner. Whole 5.2 us efficiency runs with chgtol=1e-16 (copies of the CI decks of df1e342) counted 8 at tt and ff and read 77.06 and 71.39 %, against 76.97 and 71.46 % in CI, so the figure read after the enable holds. They took 1,922 and 2,050 CPU s against about 14 CPU minutes, which the whole run's 240 CPU minutes cannot carry, so the efficiency deck keeps its tolerances and its count stays open. The logic_gates bench (trtol=15, 4 ns ceiling) compares only the final outputs of each code and is as exposed.
+
 A fixed PI against the plant's spread
 -------------------------------------
 Above the output pole the plant gain is the VCO gain times the load over the output capacitance, and together with the pole it changes about 4 and 23 times between the fast corner at 50 uA and the slow corner at 500 uA. The first network (2 us integral and 1 us zero) was unstable at the fast corner and 50 uA in an averaged estimate, which fits the 1128 mV that vout_light read there. With both time constants at 7 us (2 MOhm and 3.5 pF) the estimate gives about 58 degrees there and 99 degrees or more elsewhere, but the integral crossover at 500 uA falls to about 6 to 8 kHz, far below the 200 kHz allowed, and start-up has not settled by the end of the function run (drift up to -9.9 mV at the slow corner). The estimate is a scratch calculation, not yet the project's model. Holding both needs a loop gain that follows the load, or the half-unit mode.
