@@ -25,46 +25,48 @@ The ratio pins are set by the system. The select registers are clocked by the cl
 
 ## Results
 
-Figures are from a CI run of commit df1e342 (`.ci/run` on a clean clone with the shared lock beside it and an empty HOME: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml, 45 of 62 items, after 1,896 s of spec runs, and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 34.5 minutes and 249 CPU minutes on eight cores). Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The closed-loop benches print VOUT's minimum and maximum over each window beside its mean and drift, and the VOUT range column gives them.
+Figures are from a CI run of commit 124e49c (`.ci/run` on a clean clone with the shared lock beside it and an empty HOME: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml, 46 of 64 items, after 2,402 s of spec runs, and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 41.5 minutes and 309 CPU minutes on eight cores, with nothing else running). Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The closed-loop benches print VOUT's minimum and maximum over each window beside its mean and drift, and the VOUT range column gives them.
 
 | bench | rows | tt_1v80_27c | ss_1v62_m40c | ff_1v98_125c | state | VOUT range in the window (tt, ss, ff) | simulated |
 |---|---|---|---|---|---|---|---|
-| function | function_typical, function | 980.2 mV | 979.9 mV | 998.3 mV | met | 939 to 1013, 932 to 1022, 941 to 1049 mV | 24 us from the supply ramp |
-| function | function_settled (drift, last 3 us) | 5.3 mV | -24.9 mV | -24.0 mV | open | one or two droop trips in the window at each corner | |
-| efficiency | efficiency_typical, efficiency, efficiency_stretch | 77.0 % | 79.0 % | 71.5 % | met, stretch not at ff | 995 to 1011, 987 to 1003, 999 to 1014 mV | about 5 us, whole periods from 1 us after the enable |
-| efficiency | efficiency_vout, drift rows, efficiency_wrong | 997.0 to 1007.1 mV, VOUT drift within 1.4 mV, VCTRL within 0.9 mV, 0 wrong | | | met | | |
+| function | function_typical, function | 974.5 mV | 976.9 mV | 1000.8 mV | met | 940 to 1013, 932 to 1019, 942 to 1052 mV | 24 us from the supply ramp |
+| function | function_settled (drift, last 3 us) | -13.6 mV | -12.7 mV | -29.4 mV | open | one or two droop trips in the window at each corner | |
+| efficiency | efficiency_typical, efficiency, efficiency_stretch | 77.2 % | 79.2 % | 71.4 % | met, stretch not at ff | 994 to 1012, 987 to 1004, 999 to 1013 mV | about 5 us, whole periods from 1 us after the enable |
+| efficiency | efficiency_vout, drift rows, efficiency_wrong | 996.9 to 1007.2 mV, VOUT drift within 1.5 mV, VCTRL within 0.9 mV, 0 wrong | | | met | | |
+| efficiency | efficiency_enable_clocks | 5 | 6 | 6 | open (8 in the RTL) | | |
 | losses | losses_leakage | 0.023 uW | 0.002 uW | 20.7 uW | met | | block runs at the corner |
-| regulation | vout_light | 1001.6 mV | 1002.4 mV | 1015.0 mV | met, but a limit cycle at ff | 985 to 1016, 985 to 1017, 948 to 1078 mV | own 50 uA operating point, then a step to 500 uA |
-| regulation | vout_heavy | 999.8 mV | 1009.0 mV | 1001.4 mV | met | 987 to 1008, 1002 to 1014, 972 to 1023 mV | |
-| regulation | undershoot | 71.1 mV | 76.3 mV | 82.5 mV | met | | |
-| regulation | light_settled, light trips | -0.27 mV, no trips | -0.48 mV, no trips | 6.7 mV, one trip of each comparator | open at ff | | |
-| regulation | heavy_settled, heavy trips | 0.48 mV, no trips | -0.26 mV, no trips | -0.72 mV, no trips | met | | |
+| regulation | vout_light | 1001.6 mV | 1002.5 mV | 1014.6 mV | met, but a limit cycle at ff | 985 to 1016, 985 to 1017, 948 to 1078 mV | own 50 uA operating point, then a step to 500 uA |
+| regulation | vout_heavy | 1004.7 mV | 1014.5 mV | 1001.6 mV | met | 994 to 1012, 1008 to 1019, 973 to 1024 mV | |
+| regulation | undershoot | 71.3 mV | 76.3 mV | 80.2 mV | met | | |
+| regulation | light_settled, light trips | -0.44 mV, no trips | -0.47 mV, no trips | 10.0 mV, one trip of each comparator | open at ff | | |
+| regulation | heavy_settled, heavy trips | 0.39 mV, no trips | -0.34 mV, no trips | 0.06 mV, no trips | met | | |
 | quiescent | quiescent | 15.0 uA | | | met | | 30 us near the VCO floor |
 | quiescent | quiescent_wrong | 3 wrong (roles not yet enabled) | | | open | | |
-| test_ratio | ratio_1_7 | 2.0 mV | 1.6 mV | 3.6 mV | met | | 3.5 us phases at 10 MHz, 5 us at ss |
-| test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -2.0 to 1.3 mV over the corners | | | met | | |
-| test_ratio | ratio_6_7 | -3.7 mV | -3.7 mV | -3.3 mV | met | | |
-| test_ratio | ratio_2_7_slow | | 3.0 mV | | met | | |
+| test_ratio | ratio_1_7 | 2.0 mV | 1.7 mV | 3.6 mV | met | | 10 MHz; phases 2.5 us (3.5 us at ss), 3.5 us (5 us at ss) where NX is used |
+| test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -1.9 to 1.7 mV over the corners | | | met | | |
+| test_ratio | ratio_6_7 | -4.1 mV | -4.4 mV | -3.8 mV | met | | |
+| test_ratio | ratio_2_7_slow, ratio_5_7_slow | | 3.3 mV, -7.0 mV | | met | | |
 | setpoint | vout_mismatch (20 samples) | 995.7 to 1005.8 mV | | | met | | DC search |
 | test_path | test_path, test_path_mismatch (30 samples) | 1.1 mV, 7.9 mV worst sample | 2.9 mV | 5.0 mV | met | | DC sweeps |
 | buffer_loop | buffer_pm | 61.3 to 78.7 deg over the corners and nodes | | | met | | AC |
 | ea_loop | ea_pm | 66.0 to 70.1 deg over the corners | | | met | | AC |
 | bias_startup | bias_startup | 1.000 at every corner | | | met | | 10 us and 1 ms ramps |
 | idle_wells | idle_vneg, idle_vpos | below 0.04 mV at every corner | | | met | | DC |
-| droop_trip | droop_trip, droop_trip_mismatch | 947.3 mV, 940.1 to 956.2 mV over 20 samples | 946.7 mV | 949.1 mV | open | | 26 us ramp |
-| over_trip | over_trip, over_trip_mismatch | 1046.7 mV, 1038.1 to 1056.7 mV over 20 samples | 1047.1 mV | 1044.3 mV | open | | ramp |
+| droop_trip | droop_trip, droop_trip_mismatch | 947.3 mV, 940.1 to 956.2 mV over 20 samples | 946.7 mV | 949.1 mV | open | | ramp, ends at the trip |
+| over_trip | over_trip, over_trip_mismatch | 1046.7 mV, 1038.1 to 1056.7 mV over 20 samples | 1047.1 mV | 1044.3 mV | open | | ramp, ends at the trip |
 | por | por_release, por_delay | 1.155 to 1.434 V, 0.69 to 1.54 us over the corners and ramps | | | met | | 1 us and 1 ms ramps |
 | logic_gates | logic_gates | 0 wrong | 0 wrong | 0 wrong | met | | 187 clocks at 25 MHz |
 | logic_cosim | logic_cosim, logic_cosim_unknown | 0, 0 | 0, 0 | 0, 0 | met | | 187 clocks |
 | logic_reset | logic_reset | 0 unknown | | | met | | Icarus |
 | unit_loss | unit_loss_main (Magic's extracted unit) | 19.4 uW | 16.7 uW | 27.4 uW | met | | 48 periods at 4.3 MHz |
 | unit_loss | unit_loss_hv (Magic's extracted unit) | 33.7 uW | 48.4 uW | 27.8 uW | met | | |
+| unit_loss | unit_loss_sx (Magic's extracted unit) | 24.5 uW | 22.4 uW | 30.7 uW | met | | |
 
 Every whole-converter bench also prints wrong_outputs, the count of logic outputs that differ from the decoding of the code on the pins at the end of the run. It read 0 in function, efficiency, regulation and every test ratio, and 3 in quiescent. The model rows, the sequencer's own bench and the flow rows have no bench yet. Everything open is listed in signoff/pending.
 
-The start-up waveforms of that CI run do not show a settled loop. At each corner VOUT ends in a sawtooth near the droop trip: each edge lifts it by 50 to 100 mV and it falls at the 250 uA load, and one or two droop trips fall inside the last 3 us. At the fast corner and 50 uA the regulation run limit-cycles between 948 and 1078 mV with one trip of each comparator. At typical and slow corners the regulation windows and every efficiency window show steady switching ripple with idle comparators.
+The start-up waveforms of the CI runs of df1e342 and 124e49c do not show a settled loop. At each corner VOUT ends in a sawtooth near the droop trip: each edge lifts it by 50 to 100 mV and it falls at the 250 uA load, and one or two droop trips fall inside the last 3 us. At the fast corner and 50 uA the regulation run limit-cycles between 948 and 1078 mV with one trip of each comparator. At typical and slow corners the regulation windows and every efficiency window show steady switching ripple with idle comparators. The waveforms of the CI run of 124e49c, plotted and read at every corner, show the same: start-up still falling from its overshoot or in the sawtooth at the end, the limit cycle at the fast corner and 50 uA, and steady ripple with idle comparators in the other regulation windows and in every efficiency window.
 
-The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (same CI run, extracted units) is 66.3 uW of drive at typical, 60.5 at the slow corner and 88.1 at the fast corner, with plates 9.7, 9.3 and 11.0 uW, controller 27.3, 21.0 and 40.1 uW and logic 3.0, 2.6 and 4.6 uW. Its own sum gives 77.4, 78.9 and 71.0 %, within 0.5 points of the efficiency bench.
+The loss split from the losses bench at 3/5, 500 uA and VDD 1.8 V (CI run of df1e342, extracted units) is 66.3 uW of drive at typical, 60.5 at the slow corner and 88.1 at the fast corner, with plates 9.7, 9.3 and 11.0 uW, controller 27.3, 21.0 and 40.1 uW and logic 3.0, 2.6 and 4.6 uW. Its own sum gives 77.4, 78.9 and 71.0 %, within 0.5 points of the efficiency bench.
 
 The efficiency deck keeps the logic as kit-cell transistors and runs at the default tolerances with trtol=1, because under the whole-converter tolerances a VCO edge inside one time step flipped the flops' internal nodes and the decoder restarted its sequence.
 
@@ -108,7 +110,7 @@ CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d
 | bias_startup | | 0.1 | | 2 | 0.11 |
 | unit_loss (array configuration) | 0.3 (main unit) | 0.3 (hv unit) | 0.3 (main unit) | | 0.11 |
 
-The test-ratio codes that use NX run 3.5 us phases at typical and the fast corner and 5 us at the slow corner, and the others 2.5 and 3.5 us. The trip benches end once the comparator has tripped on its ramp, and unit_loss runs with a 2 ns step ceiling. Function, efficiency, test_ratio at 1/7 with fast devices and logic_gates are over their budgets, and signoff/pending lists them with the cuts tried (doc/design_notes.rst, "Tolerances of the long benches" and "Efficiency deck tolerances").
+The CI run of 124e49c took 309 CPU minutes in all, with nothing else on the machine. In it the three function runs took 64 wall minutes, the three efficiency runs 65, the seventeen test-ratio runs 82 and the three regulation runs 31, each about half as long again as in the CI run of df1e342 for about the same number of time points, and a short deck took 15 % longer on the idle machine afterwards than beside other runs earlier in the day, so these minutes vary with the machine. The test-ratio codes that use NX run 3.5 us phases at typical and the fast corner and 5 us at the slow corner, and the others 2.5 and 3.5 us. The trip benches end once the comparator has tripped on its ramp, and unit_loss runs with a 2 ns step ceiling. Function, efficiency, test_ratio at 1/7 with fast devices and logic_gates are over their budgets, and signoff/pending lists them with the cuts tried (doc/design_notes.rst, "Tolerances of the long benches" and "Efficiency deck tolerances").
 
 ## Tools
 
