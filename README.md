@@ -110,7 +110,7 @@ CPU minutes and peak memory of single runs come from `make costs` on commit 6a2d
 | bias_startup | | 0.1 | | 2 | 0.11 |
 | unit_loss (array configuration) | 0.3 (main unit) | 0.3 (hv unit) | 0.3 (main unit) | | 0.11 |
 
-The CI run of 124e49c took 309 CPU minutes in all, with nothing else on the machine. In it the three function runs took 64 wall minutes, the three efficiency runs 65, the seventeen test-ratio runs 82 and the three regulation runs 31, each about half as long again as in the CI run of df1e342 for about the same number of time points, and a short deck took 15 % longer on the idle machine afterwards than beside other runs earlier in the day, so these minutes vary with the machine. The test-ratio codes that use NX run 3.5 us phases at typical and the fast corner and 5 us at the slow corner, and the others 2.5 and 3.5 us. The trip benches end once the comparator has tripped on its ramp, and unit_loss runs with a 2 ns step ceiling. Function, efficiency, test_ratio at 1/7 with fast devices and logic_gates are over their budgets, and signoff/pending lists them with the cuts tried (doc/design_notes.rst, "Tolerances of the long benches" and "Efficiency deck tolerances").
+The CI run of 124e49c took 309 CPU minutes in all, with nothing else on the machine. In it the three function runs took 64 wall minutes, the three efficiency runs 65, the seventeen test-ratio runs 82 and the three regulation runs 31, each about half as long again as in the CI run of df1e342, and a short deck took 15 % longer on the idle machine afterwards than beside other runs earlier in the day, so these minutes vary with the machine. The test-ratio codes that use NX run 3.5 us phases at typical and the fast corner and 5 us at the slow corner, and the others 2.5 and 3.5 us. The trip benches end once the comparator has tripped on its ramp, and unit_loss runs with a 2 ns step ceiling. Function, efficiency, test_ratio at 1/7 with fast devices and logic_gates are over their budgets, and signoff/pending lists them with the cuts tried (doc/design_notes.rst, "Tolerances of the long benches" and "Efficiency deck tolerances").
 
 ## Tools
 
