@@ -23,6 +23,8 @@ wensley-rail is a fully integrated switched-capacitor DC-DC converter IP for SKY
 
 The ratio pins are set by the system. The select registers are clocked by the clock-mux output, so the VCO clocks them whenever TEST_EN is low. A power-on reset holds them cleared, with every role and select off, until VDD passes about 1.3 V and for about 1 us after, and they then load the pins' code. RST_N resets only the test sequencer, so RST_N may be tied low in use.
 
+VREF is the reference input at 0.5 V, VOUT regulates to twice VREF, and the benches drive it from 0.5 V through 10 kOhm. TEST_OUT is specified into at most 10 pF and at least 1 Mohm, the load of the test-path and buffer benches, and a larger capacitance, such as a tester pin with a probe, lowers the buffer's phase margin and can take it below 50 degrees.
+
 ## Results
 
 Figures are from a CI run of commit 124e49c (`.ci/run` on a clean clone with the shared lock beside it and an empty HOME: `signoff run` ended SIGNOFF OPEN on signoff/wensley_rail.toml, 46 of 64 items, after 2,402 s of spec runs, and SIGNOFF PASS on signoff/wensley_rail_array.toml; the whole run took 41.5 minutes and 309 CPU minutes on eight cores, with nothing else running). Every whole-converter bench and the losses bench ran with the extracted power units (capacitance only, fingers merged) and every other block as its schematic. signoff's table labels these rows "schematic", because the blocks other than the units are not drawn yet. The unit rows run on Magic's extracted units. The closed-loop benches print VOUT's minimum and maximum over each window beside its mean and drift, and the VOUT range column gives them.
@@ -40,7 +42,7 @@ Figures are from a CI run of commit 124e49c (`.ci/run` on a clean clone with the
 | regulation | undershoot | 71.3 mV | 76.3 mV | 80.2 mV | met | | |
 | regulation | light_settled, light trips | -0.44 mV, no trips | -0.47 mV, no trips | 10.0 mV, one trip of each comparator | open at ff | | |
 | regulation | heavy_settled, heavy trips | 0.39 mV, no trips | -0.34 mV, no trips | 0.06 mV, no trips | met | | |
-| quiescent | quiescent | 15.0 uA | | | met | | 30 us near the VCO floor |
+| quiescent | quiescent | 15.0 uA | | | met, read with EN_S2, EN_S1 and EN_NM still low (the no-load current with the roles enabled is not yet measured) | | 30 us near the VCO floor |
 | quiescent | quiescent_wrong | 3 wrong (roles not yet enabled) | | | open | | |
 | test_ratio | ratio_1_7 | 2.0 mV | 1.7 mV | 3.6 mV | met | | 10 MHz; phases 2.5 us (3.5 us at ss), 3.5 us (5 us at ss) where NX is used |
 | test_ratio | ratio_1_2, ratio_3_5, ratio_2_3 | -1.9 to 1.7 mV over the corners | | | met | | |
